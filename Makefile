@@ -1,0 +1,58 @@
+# skybiopot: make (the channel's benches at the typical corner) and make test (what CI runs).
+SHELL := /bin/bash
+CONFIG := signoff/skybiopot.toml
+VENV := .venv
+PY := $(VENV)/bin/python
+# The benches of the specification's rows (signoff/skybiopot.limits.toml).
+ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
+
+.PHONY: all tt test pytest signoff venv sizing prsweep estep ready crossings clean
+
+all: tt
+
+cells/sbp_channel.spice: cells/gen_channel.py
+	python3 cells/gen_channel.py
+
+# Every row's bench at the typical corner, no mismatch: the channel's sign-off at typical.
+# Only `signoff run` (make test) signs off.
+tt: cells/sbp_channel.spice
+	@for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
+
+$(PY):
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q numpy scipy cvxpy matplotlib pytest
+
+venv: $(PY)
+
+pytest: $(PY)
+	$(PY) -m pytest -q tests
+
+# The whole sign-off; its last line is the verdict. SIGNOFF OPEN exits 0 and lists what is
+# pending; FAIL and ERROR exit non-zero.
+signoff: cells/sbp_channel.spice
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+# The sizing program (sizing/README.md).
+sizing: $(PY)
+	$(PY) sizing/gp_size.py
+
+# Review finding 4: the pseudo-resistor's DC sweep at every corner.
+prsweep:
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) pr_dc --corner $$c --samples 0 || exit 1; done
+
+# Review finding 4: +-300 mV steps on each electrode at tt and ss_cold, recovery time.
+estep: cells/sbp_channel.spice
+	@for c in tt ss_cold; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
+	  signoff sim $(CONFIG) estep --corner $$c --samples 0 --at $$s --out build/signoff/estep.$$c.$$s || true; done; done
+
+# Review finding 5 and the second review's case 1: t_ready_ms at every corner, and over
+# mismatch samples at ss_cold.
+ready: cells/sbp_channel.spice
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) ready --corner $$c --samples 0 || true; done
+	signoff sim $(CONFIG) ready --corner ss_cold --samples 5 || true
+
+clean:
+	rm -rf build

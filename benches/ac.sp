@@ -1,0 +1,32 @@
+skybiopot ac: differential response of the whole channel, 1 uHz to 100 kHz
+* Rows gain (ac.gain_db at 20 Hz), hp_corner (ac.f_hp_hz) and lp_corner (ac.f_lp_hz).
+* 1 Vac differential through 10 kohm on each side, 300 mV electrode offset, 1 pF SAR load.
+* The corners are the -3 dB points below the passband peak; a sweep with no crossing on
+* either side prints no corner, so its row fails (design review, finding 7).
+.include cells/sbp_core.spice
+.include cells/sbp_channel.spice
+.param vcm = {0.4*vdd}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vep elecp 0 dc {vcm + 0.3} ac 0.5
+Ven2 elecn 0 dc {vcm} ac 0.5 180
+Rsp elecp inp 10k
+Rsn elecn inn 10k
+Xch inp inn out vref en vdd 0 sbp_channel
+Cadc out 0 1p
+.save v(out) v(vref)
+.control
+ac dec 40 1u 100k
+let h = v(out) - v(vref)
+let hdb = db(h)
+let peak = vecmax(hdb)
+let lvl = peak - 3.0103
+meas ac gain_db find hdb at=20
+meas ac f_hp_hz when hdb=lvl rise=1
+meas ac f_lp_hz when hdb=lvl fall=last
+echo "gain_db = $&gain_db"
+echo "peak_db = $&peak"
+echo "f_hp_hz = $&f_hp_hz"
+echo "f_lp_hz = $&f_lp_hz"
+.endc
+.end

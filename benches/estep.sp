@@ -1,0 +1,34 @@
+skybiopot estep: recovery of the channel after a 300 mV electrode step
+* Not a row: a recorded figure (review finding 4). From the quiescent point with en high, a
+* 2 mVpp 20 Hz differential tone over the 300 mV electrode offset (10 kohm each side, 1 pF
+* load); at 0.1 s elec+ steps by stepp and elec- by stepn (the make target runs +-0.3 V on each
+* electrode). The deck writes time, out - vref and the tone to estep_wave.txt; benches/settle.py
+* prints t_rec_ms: the time until the gain is within 0.5 dB of 40 dB and out within 250 mV of
+* vref (the output's linear range) for good. No figure if the channel has not recovered by trec.
+.include cells/sbp_core.spice
+.include cells/sbp_channel.spice
+.param stepp = 0
+.param stepn = 0
+.param trec = 30
+.param vcm = {0.4*vdd}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vep elecp ep0 dc {vcm + 0.3} sin({vcm + 0.3} 0.5m 20 0 0 0)
+Vsp ep0 0 dc 0 pwl(0 0 0.1 0 0.10001 {stepp})
+Ven2 elecn en0 dc {vcm} sin({vcm} 0.5m 20 0 0 180)
+Vsn en0 0 dc 0 pwl(0 0 0.1 0 0.10001 {stepn})
+Rsp elecp inp 10k
+Rsn elecn inn 10k
+Xch inp inn out vref en vdd 0 sbp_channel
+Cadc out 0 1p
+.save v(out) v(vref) v(elecp) v(elecn) v(ep0) v(en0)
+.tran 0.5m {trec} 0 0.5m
+.control
+run
+linearize v(out) v(vref) v(elecp) v(elecn) v(ep0) v(en0)
+let x = v(out) - v(vref)
+let vin = v(elecp) - v(ep0) - v(elecn) + v(en0) - 0.3
+set wr_singlescale
+wrdata estep_wave.txt x vin
+.endc
+.end
