@@ -23,9 +23,9 @@ alter Ven2 acmag = 1
 alter Ven2 acphase = 0
 ac lin 1 50 50
 let acm = mag(v(out) - v(vref))
-let cmrr_db = 20*log10(ac1.adm[0]/acm[0])
-let adm_db = 20*log10(ac1.adm[0])
-let acm_db = 20*log10(acm[0])
+let cmrr_db = 20*log10(ac1.adm/acm)
+let adm_db = 20*log10(ac1.adm)
+let acm_db = 20*log10(acm)
 echo "cmrr_db = $&cmrr_db"
 echo "adm_db = $&adm_db"
 echo "acm_db = $&acm_db"

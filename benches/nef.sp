@@ -13,7 +13,6 @@ Vsig inp inn dc 0.3 ac 1
 Xch inp inn out vref en vdd 0 sbp_channel
 Cadc out 0 1p
 Btemp ntemp 0 v = temper
-.save i(Vdd) v(ntemp)
 .control
 noise v(out, vref) Vsig dec 40 0.5 1k
 setplot noise2

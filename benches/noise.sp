@@ -15,22 +15,20 @@ Rsn elecn inn 10k
 Xch inp inn out vref en vdd 0 sbp_channel
 Cadc out 0 1p
 .control
-noise v(out, vref) Vsig dec 40 0.5 1k
+* spot densities at exactly 1, 10, 100 Hz and 1 kHz
+noise v(out, vref) Vsig dec 1 1 1k
 setplot noise1
-let vin = inoise_spectrum
-meas noise vn1hz find vin at=1
-meas noise vn10hz find vin at=10
-meas noise vn100hz find vin at=100
-meas noise vn1khz find vin at=1k
-let vn1hz_nv = vn1hz*1e9
-let vn10hz_nv = vn10hz*1e9
-let vn100hz_nv = vn100hz*1e9
-let vn1khz_nv = vn1khz*1e9
+let vn1hz_nv = inoise_spectrum[0]*1e9
+let vn10hz_nv = inoise_spectrum[1]*1e9
+let vn100hz_nv = inoise_spectrum[2]*1e9
+let vn1khz_nv = inoise_spectrum[3]*1e9
 echo "vn1hz_nv = $&vn1hz_nv"
 echo "vn10hz_nv = $&vn10hz_nv"
 echo "vn100hz_nv = $&vn100hz_nv"
 echo "vn1khz_nv = $&vn1khz_nv"
-setplot noise2
+* the row: integrated over exactly 0.5 Hz to 1 kHz, each generator's share kept (one summary)
+noise v(out, vref) Vsig dec 40 0.5 1k 1000
+setplot noise4
 let vn_uvrms = inoise_total*1e6
 let von_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
