@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # The benches of the specification's rows (signoff/skybiopot.limits.toml).
 ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
 
-.PHONY: all tt test pytest signoff venv sizing prsweep estep ready crossings clean
+.PHONY: all tt test pytest signoff venv sizing prsweep headroom estep ready clean
 
 all: tt
 
@@ -42,6 +42,10 @@ sizing: $(PY)
 # Review finding 4: the pseudo-resistor's DC sweep at every corner.
 prsweep:
 	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) pr_dc --corner $$c --samples 0 || exit 1; done
+
+# Review findings 1 and 3: every saturated device of the core, and the input window, at 1.35 V.
+headroom: cells/sbp_channel.spice
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$c --samples 0 --schematic --at vdd=1.35 --out build/signoff/headroom.$$c || exit 1; done
 
 # Review finding 4: +-300 mV steps on each electrode at tt and ss_cold, recovery time.
 estep: cells/sbp_channel.spice

@@ -2,7 +2,9 @@ skybiopot ac: differential response of the whole channel, 1 uHz to 100 kHz
 * Rows gain (ac.gain_db at 20 Hz), hp_corner (ac.f_hp_hz) and lp_corner (ac.f_lp_hz).
 * 1 Vac differential through 10 kohm on each side, 300 mV electrode offset, 1 pF SAR load.
 * The corners are the -3 dB points below the passband peak; a sweep with no crossing on
-* either side prints no corner, so its row fails (design review, finding 7).
+* either side prints no corner, so its row fails (design review, finding 7). The sweep is run
+* again with gmin 100 times lower than the configuration's (1e-21 S): f_hp_lowgmin_hz and
+* f_hp_shift_pct show that gmin does not set the HP corner.
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
 .param vcm = {0.4*vdd}
@@ -28,5 +30,14 @@ echo "gain_db = $&gain_db"
 echo "peak_db = $&peak"
 echo "f_hp_hz = $&f_hp_hz"
 echo "f_lp_hz = $&f_lp_hz"
+option gmin=1e-23
+ac dec 40 1u 100k
+let h2 = v(out) - v(vref)
+let hdb2 = db(h2)
+let lvl2 = vecmax(hdb2) - 3.0103
+meas ac f_hp_lowgmin_hz when hdb2=lvl2 rise=1
+let f_hp_shift_pct = 100*(f_hp_lowgmin_hz - ac1.f_hp_hz)/ac1.f_hp_hz
+echo "f_hp_lowgmin_hz = $&f_hp_lowgmin_hz"
+echo "f_hp_shift_pct = $&f_hp_shift_pct"
 .endc
 .end

@@ -10,7 +10,8 @@ skybiopot ready: time from power-up and from re-enable to a working channel
 .include cells/sbp_channel.spice
 .param tdis = 20
 .param vcm = {0.4*vdd}
-.param ten = {0.5 + tdis}
+.param tdisv = {tdis}
+.param ten = {0.5 + tdisv}
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Ven en 0 pwl(0 0 10u {vdd} 0.5 {vdd} 0.50001 0 {ten} 0 {ten + 10u} {vdd})
 Vep elecp 0 dc {vcm + 0.3} sin({vcm + 0.3} 0.5m 20 0 0 0)

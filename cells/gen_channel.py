@@ -31,14 +31,16 @@ def netlist():
         "* there with its probe, using these same two cells.",
         "",
         ".subckt sbp_channel inp inn out vref en vdd vss",
-        "Xcore xp xn out vbp en vdd vss sbp_core",
-        "Xfe inp inn xp xn out vref vbp en vdd vss sbp_frontend",
+        "Xcore xp xn out vbp enc vdd vss sbp_core",
+        "Xfe inp inn xp xn out vref enc en vdd vss sbp_frontend",
+        "CWVBP vbp vss 5f  $ wire estimate: the bias line (a port of the core, unused here)",
         ".ends sbp_channel",
         "",
         "* sbp_frontend: Cin+, Cin-, Cf+, Cf-, the two pseudo-resistors, the settle switches and the",
-        "* reference. xp is the OTA's non-inverting input (Cf+ and PR+ to vref), xn its inverting",
-        "* input (Cf- and PR- to out): out - vref = (Cin/Cf) (v(inp) - v(inn)).",
-        ".subckt sbp_frontend inp inn xp xn out vref vbp en vdd vss",
+        "* reference; enc, the core's enable, comes from sbp_settle. xp is the OTA's non-inverting",
+        "* input (Cf+ and PR+ to vref), xn its inverting input (Cf- and PR- to out):",
+        "* out - vref = (Cin/Cf) (v(inp) - v(inn)).",
+        ".subckt sbp_frontend inp inn xp xn out vref enc en vdd vss",
     ]
     lines.append(f"* Cin+: {N_IN} units of {unit_pf} pF, inp to xp, bottom plates on the driven electrode side")
     lines += [mim(f"CINP{i}", "xp", "inp") for i in range(N_IN)]
@@ -58,13 +60,13 @@ def netlist():
         "* Pseudo-resistors: the a end on the OTA input, the b end (nwell side) on vref or out",
         "XPRP xp vref vss sbp_pseudores",
         "XPRN xn out vss sbp_pseudores",
-        "Xsettle xp xn out vref en vbp vdd vss sbp_settle",
-        "Xvref vref en vdd vss sbp_vref",
+        "Xsettle xp xn out vref en enc vdd vss sbp_settle",
+        "Xvref vref vdd vss sbp_vref",
         "CWXP xp vss 20f  $ wire estimate: the long input net across the Cin+ array",
         "CWXN xn vss 20f  $ wire estimate: the long input net across the Cin- array",
         "CWOUT out vss 20f  $ wire estimate: out to Cf-, PR- and the ADC pin",
         "CWVREF vref vss 20f  $ wire estimate: vref to Cf+, PR+, settle and the ADC pin",
-        "CWVBP vbp vss 5f  $ wire estimate: the bias line to the settle timer",
+        "CWENC enc vss 5f  $ wire estimate: the core's enable from the settle timer",
         ".ends sbp_frontend",
     ]
     return "\n".join(lines) + "\n"

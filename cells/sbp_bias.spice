@@ -1,8 +1,8 @@
 * sbp_bias: the bias generator of skybiopot (architecture section 4). Hand-written.
 * Beta multiplier in weak inversion on res_high_po: M1 (1x) and M2 (K = 8x) share the gate net nx,
 * M2's source carries Rs, the PMOS mirror M3 (diode, on vbp) / M4 forces equal branch currents, so
-* I * Rs = n phiT ln(K): I = 0.50 uA per branch at tt (n = 1.33, fitted within 1.5% over the corners by the bench
-* benches/blocks/bias_op.sp). vbp is the gate line of every pfet_01v8_lvt W=2 L=6 unit (0.25 uA).
+* I * Rs = n phiT ln(K): I = 0.50 uA per branch at tt (n = 1.33, fitted within 1.5% over the corners
+* by benches/blocks/bias_op.sp). vbp is the gate line of every pfet_01v8_lvt W=2 L=6 unit (0.25 uA).
 * Start-up: Ms (a weak copy of the vbp mirror) pulls sa up only once the loop carries current;
 * while sa is low, Mst injects current from vdd into the NMOS diode M1. sa starts at 0 after a
 * supply ramp (discharged) and is reset to vss while en is low; Cs keeps sa low for a few us, so a

@@ -1,7 +1,8 @@
 bias_op: sbp_bias operating point at the corner, expected current, headroom, start-up and off current
-* The bias runs with its real load on vbp: 26 pfet_01v8_lvt W=2 L=6 units (OTA tail 16, second-stage
-* load 8, Rz replica 1, settle timer 1), sources on their own supply so that the cell's current is read
-* alone. A probe of 2 units (the size of the vbp diode M3), whose drain a bench VCVS holds at vbp,
+* The bias runs with its load on vbp: 25 pfet_01v8_lvt W=2 L=6 units (the OTA's tail, second-stage load
+* and Rz replica: 23 units in sbp_ota today, 25 in the plan) and the gates of sbp_settle's timer and
+* replica stacks (24 W=1 L=20 devices: one bench device, drain = source, capacitance only), on their
+* own supply so that the cell's current is read alone. A probe of 2 units (the size of the vbp diode M3), whose drain a bench VCVS holds at vbp,
 * copies the branch current with no channel-length error: i_bias_ua.
 * Expected: I = n phiT ln(K) / Rs, K = 8, Rs computed from the kit's own parameters at the corner
 * (sheet resistance sw_sky130_fd_pr__res_high_po_rs, head factor sw_poly_head_res, poly CD, the body
@@ -12,9 +13,10 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Ven en 0 {vdd}
 Xb vbp en vdd 0 sbp_bias
-* load: 26 unit gates (one nf=26 device: the bench needs their capacitance and current, not their mismatch)
-XL ld vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=52 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
+* load: 25 units (one nf=25 device: the bench needs their capacitance and current, not their mismatch)
+XL ld vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
 Vld ld 0 {0.4*vdd}
+XLs vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 * probe: 2 units, drain held at v(vbp)
 XP pp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Ep pp 0 vbp 0 1

@@ -1,6 +1,6 @@
 bias_start: sbp_bias start-up in three cases, to 90% of the absolute expected current
-* Three copies of sbp_bias, each with its real load on vbp (26 pfet_01v8_lvt W=2 L=6 units) and a
-* 2-unit probe whose drain a bench VCVS holds at vbp (it copies the branch current):
+* Three copies of sbp_bias, each with its load on vbp (25 pfet_01v8_lvt W=2 L=6 units for the OTA, the
+* gates of sbp_settle's stacks: 24 W=1 L=20 as one device with drain = source) and a 2-unit probe whose drain a bench VCVS holds at vbp (it copies the branch current):
 *   a: supply and en ramp together from 0 in 10 us (en tied to the supply);
 *   b: the same in 10 ms;
 *   c: supply on from t = 0 with en low (the disabled operating point), en rises at 100 us in 100 ns.
@@ -13,14 +13,16 @@ bias_start: sbp_bias start-up in three cases, to 90% of the absolute expected cu
 * a: 10 us ramp
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Xa vbpa vdda vdda 0 sbp_bias
-XLa lda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=52 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
+XLa lda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XSa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 Blda lda 0 V = 0.4*v(vdda)
 XPa ppa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Epa ppa 0 vbpa 0 1
 * b: 10 ms ramp
 Vddb vddb 0 pwl(0 0 10m {vdd})
 Xb vbpb vddb vddb 0 sbp_bias
-XLb ldb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=52 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
+XLb ldb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XSb vddb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 Bldb ldb 0 V = 0.4*v(vddb)
 XPb ppb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Epb ppb 0 vbpb 0 1
@@ -28,7 +30,8 @@ Epb ppb 0 vbpb 0 1
 Vddc vddc 0 {vdd}
 Venc enc 0 pwl(0 0 100u 0 100.1u {vdd})
 Xc vbpc enc vddc 0 sbp_bias
-XLc ldc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=52 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
+XLc ldc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XSc vddc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 Vldc ldc 0 {0.4*vdd}
 XPc ppc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Epc ppc 0 vbpc 0 1

@@ -1,0 +1,125 @@
+startup: bias start-up of the core (sbp_bias + sbp_ota) in three cases, to 90% of the absolute expected current
+* Row startup (figure startup.t_on_ms, max 1 ms, every corner). Three copies of sbp_core, each with
+* its OTA as a follower (inp at 0.4 vdd, inn = out, 1 pF on out), its vbp line loaded by the gates of
+* sbp_settle's timer and replica stacks (24 pfet_01v8_lvt W=1 L=20, as one bench device with drain =
+* source = vdd: their capacitance, not their nA) and by a 2-unit probe whose drain a bench VCVS holds
+* at vbp (it copies the bias branch current). Everything is read at the core's ports (vbp), so the same
+* deck serves once the core is drawn and extracted.
+*   a: supply and en ramp together from 0 in 10 us (en tied to the supply);
+*   b: the same in 10 ms;
+*   c: supply on from t = 0 with en low (the disabled operating point), en rises at 100 us in 100 ns.
+* The threshold is 0.9 * n phiT ln(8) / Rs, Rs from the kit's parameters at the corner (sheet resistance
+* sw_sky130_fd_pr__res_high_po_rs, head factor, poly CD, body temperature coefficients; sbp_bias's
+* geometry: 4 segments w=0.69 l=74) and the temperature; n = 1.33 (benches/blocks/bias_op.sp: n_eff
+* 1.31 to 1.35 over the corners). Never the run's own end value: a loop that stays off fails.
+* t_on of a case: from the end of its ramp (a, b) or from en rising (c) to the last upward crossing of
+* the threshold; 0 when the bias is already there when the ramp ends. A case whose current is below
+* the threshold at the end of the run prints no t_on, and then t_on_ms (the worst) is not printed.
+.include cells/sbp_core.spice
+
+* a: 10 us ramp
+Vdda vdda 0 pwl(0 0 10u {vdd})
+Vcma cma 0 pwl(0 0 10u {0.4*vdd})
+Xa cma outa outa vbpa vdda vdda 0 sbp_core
+Cla outa 0 1p
+XSa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
+XPa ppa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Epa ppa 0 vbpa 0 1
+* b: 10 ms ramp
+Vddb vddb 0 pwl(0 0 10m {vdd})
+Vcmb cmb 0 pwl(0 0 10m {0.4*vdd})
+Xb cmb outb outb vbpb vddb vddb 0 sbp_core
+Clb outb 0 1p
+XSb vddb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
+XPb ppb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Epb ppb 0 vbpb 0 1
+* c: en rising with the supply on
+Vddc vddc 0 {vdd}
+Venc enc 0 pwl(0 0 100u 0 100.1u {vdd})
+Vcmc cmc 0 {0.4*vdd}
+Xc cmc outc outc vbpc enc vddc 0 sbp_core
+Clc outc 0 1p
+XSc vddc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
+XPc ppc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Epc ppc 0 vbpc 0 1
+
+* expected branch current (A, as a voltage), as in bias_op
+.param nfix = 1.33
+.param weff_rs = {0.69 - 0.001 + sw_polycd*2e6 + 2*sw_polycd}
+.param rhead_rs = {345.8312*sw_poly_head_res/(weff_rs + 0.1558)}
+.param rbody_rs = {sw_sky130_fd_pr__res_high_po_rs*(74 + 0.247)/weff_rs}
+Brs rs 0 V = {4*rhead_rs} + {4*rbody_rs}*(1 + {tc1sky130_fd_pr__res_generic_pobody}*(temper - 30) + {tc2sky130_fd_pr__res_generic_pobody}*(temper - 30)*(temper - 30))
+Bie iexp 0 V = {nfix}*8.617333e-5*(temper + 273.15)*ln(8)/v(rs)
+
+.control
+save i(Epa) i(Epb) i(Epc) v(iexp)
+tran 0.5u 11m 0 2u
+let thr = 0.9*v(iexp)[length(v(iexp)) - 1]
+let nlast = length(time) - 1
+let idx = vector(length(time))
+let worst = 0
+let ncase = 0
+* case a
+let ip = i(Epa)
+let t0 = 10u
+let k = vecmax((ip lt thr)*idx)
+if k lt nlast
+  let t1 = time[k] + (thr - ip[k])*(time[k+1] - time[k])/(ip[k+1] - ip[k])
+  let ton = t1 - t0
+  if ton lt 0
+    let ton = 0
+  end
+  let t_on_ramp10us_ms = 1e3*ton
+  echo "t_on_ramp10us_ms = $&t_on_ramp10us_ms"
+  if ton gt worst
+    let worst = ton
+  end
+  let ncase = ncase + 1
+else
+  echo "ERROR: case a (10 us ramp): bias below 90% of the expected current at the end"
+end
+* case b
+let ip = i(Epb)
+let t0 = 10m
+let k = vecmax((ip lt thr)*idx)
+if k lt nlast
+  let t1 = time[k] + (thr - ip[k])*(time[k+1] - time[k])/(ip[k+1] - ip[k])
+  let ton = t1 - t0
+  if ton lt 0
+    let ton = 0
+  end
+  let t_on_ramp10ms_ms = 1e3*ton
+  echo "t_on_ramp10ms_ms = $&t_on_ramp10ms_ms"
+  if ton gt worst
+    let worst = ton
+  end
+  let ncase = ncase + 1
+else
+  echo "ERROR: case b (10 ms ramp): bias below 90% of the expected current at the end"
+end
+* case c
+let ip = i(Epc)
+let t0 = 100u
+let k = vecmax((ip lt thr)*idx)
+if k lt nlast
+  let t1 = time[k] + (thr - ip[k])*(time[k+1] - time[k])/(ip[k+1] - ip[k])
+  let ton = t1 - t0
+  let t_on_en_ms = 1e3*ton
+  echo "t_on_en_ms = $&t_on_en_ms"
+  if ton gt worst
+    let worst = ton
+  end
+  let ncase = ncase + 1
+else
+  echo "ERROR: case c (en rising): bias below 90% of the expected current at the end"
+end
+let i_bias_ua = 1e6*ip[nlast]
+let i_exp_ua = 1e6*thr/0.9
+echo "i_bias_ua = $&i_bias_ua"
+echo "i_exp_ua = $&i_exp_ua"
+if ncase = 3
+  let t_on_ms = 1e3*worst
+  echo "t_on_ms = $&t_on_ms"
+end
+.endc
+.end

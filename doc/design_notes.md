@@ -1,0 +1,62 @@
+# Design notes: failures met on the way
+
+Each entry: what failed, its cause, its fix. Figures name the run that made them; all are
+schematic-level ngspice runs unless a note says otherwise.
+
+## Sizing and the OTA (sbp_ota, sizing/)
+
+1. **Every geometric program infeasible at first.** Cause: junction capacitance written as
+   W * 0.29 in um where the program works in metres, 1e6 too large. Fix: units corrected in
+   `sizing/gp_size.py`.
+2. **`.noise` in ota_ol aborted with "no data saved".** Cause: the bench's selective `.save`
+   list, which leaves the noise analysis nothing to write. Fix: no `.save` restriction before a
+   `.noise` (the same fault hit the nef bench, fixed the same way).
+3. **Bench figures lost between analyses.** Cause: `let` vectors belong to the plot that was
+   current; the next analysis makes a new plot. Fix: scalars carried in `set` variables, or read
+   with the plot's name (`ac1.adm`).
+4. **The GBW estimate of f_LP read 25% high at ss_cold.** Cause: the long-L mirror's pole-zero
+   doublet (about 270 kHz) lies below the OTA's own unity crossing, so f_u is not the gain-
+   bandwidth that sets the channel's f_LP. Fix: ota_ol's `gbw_hz` is |A| f at 1 kHz, where the
+   channel's loop crosses; f_u is printed apart. The estimate then matches the closed-loop corner
+   to 1-3% (ota_ol against ac at tt, ss_cold, ff_hot).
+5. **Falling-edge slew measure failed.** Cause: open loop after saturation the output does not
+   slew linearly. Fix: the rising edge only, the slower one (M7 into Cc and the load).
+6. **Tail and second-stage currents moved from the plan** (tail 20 units = 5 uA, not 16;
+   second-stage load 2 units = 0.5 uA, not 8). Cause: with the mirror bounded at IC >= 1 and
+   L <= 20 um, the mirror's flicker noise binds at 1 Hz at ff_hot; the pair current that meets it
+   is 2.5 uA per device, and the second stage only has to slew (20 V/ms). Not a failure of a row:
+   the plan's split was a first guess. Kept; power is 10.8 uW at tt (power bench).
+
+## Pseudo-resistor and reference (sbp_pseudores, sbp_vref)
+
+7. **R0 at ff_hot below the plan's 1.3 Tohm budget** (0.98 Tohm, pr_dc at ff_hot). Cause:
+   leakage along the edge of the smallest p+ drain, about 120x higher at 70 C than at 27 C.
+   Fix: one element with its `a` end on the middle diffusion of a two-finger device (the least
+   junction edge). f_HP at ff_hot is 0.23 Hz in the channel (ac bench), under the 0.5 Hz limit.
+8. **Two elements in series failed** the expansion ratio (I(-0.3 V)/I(-0.03 V) = 9.7) and the
+   offset (-39 mV at ff_hot with separate wells). Fix: one element.
+9. **L = 2 to 2.5 um failed ratio_neg at ff_hot** (67 and 87 against 100). Cause: the
+   junction's reverse leakage beats the channel at -30 mV. Fix: L = 1.2 um (ratio_neg >= 191 in
+   five mismatch samples at ff_hot).
+10. **Plain ngspice and signoff disagreed on the same element** (ratio_neg 208 against 147, and a
+   BSIM4 model-check failure at ss, L = 1). Cause: signoff runs ngspice in HSPICE compatibility
+   mode (`ngbehavior=hsa`). Fix: the same setting in any private `.spiceinit`.
+11. **res_xhigh_po is silent in ngspice** (vref_xhigh: its body gives 0.025% of the noise of a
+   res_high_po of the same value, and its temperature coefficient is lost). Cause: the kit's
+   behavioural model. Fix: the divider is res_high_po, which makes noise and keeps its TC. This
+   departs from the specification's wording ("a res_xhigh_po divider"): a design-review item,
+   entered in doc/design_review.rst.
+12. **The plan's reference settling time was off by 1000** (0.9 Mohm x 10 pF is 9 us, not 9 ms).
+   vref_op: t_settle 0.06 ms, 0.3 ms with xp's 51 pF on it. No extra divider current needed.
+
+## The channel and its benches
+
+13. **noise bench: `meas` refused on a noise analysis.** Cause: ngspice's `meas` works on tran,
+   dc, ac and sp only. Fix: a second `.noise` over exactly 1, 10, 100, 1000 Hz gives the spot
+   densities as the points of its spectrum.
+14. **cmrr bench: "indexing a scalar".** Cause: a one-point AC sweep gives scalar vectors. Fix: no
+   index.
+15. **headroom bench: device names built in a `foreach` loop** (`@m.x.$d[vds]`) read `$d[vds]` as
+   an index into the loop variable and returned the device's L. Fix: one line per device.
+16. **ready bench: signoff refused `--at tdis=2`** because the deck used `tdis` only inside
+   another expression. Fix: `{tdis}` appears as a parameter value of its own.
