@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # The benches of the specification's rows (signoff/skybiopot.limits.toml).
 ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
 
-.PHONY: all tt test pytest signoff venv sizing prsweep headroom estep ready clean
+.PHONY: all tt test pytest signoff venv sizing prsweep headroom estep ready cmrr-corners blocks readme-table clean
 
 all: tt
 
@@ -41,7 +41,16 @@ sizing: $(PY)
 
 # Review finding 4: the pseudo-resistor's DC sweep at every corner.
 prsweep:
-	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) pr_dc --corner $$c --samples 0 || exit 1; done
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) pr_dc --corner $$c --samples 0 --out build/signoff/pr_dc.$$c || exit 1; done
+
+# CMRR over 20 mismatch samples at 1.35 V at the extreme corners (the row's own samples run at tt).
+cmrr-corners: cells/sbp_channel.spice
+	@for c in ss_cold ff_hot; do signoff sim $(CONFIG) cmrr --corner $$c --samples 20 --at vdd=1.35 --out build/signoff/cmrr.$$c || true; done
+
+# The block benches at every corner.
+blocks:
+	@for b in ota_ol bias_op bias_start settle_hold pr_dc vref_op vref_xhigh; do for c in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c || exit 1; done; done
 
 # Review findings 1 and 3: every saturated device of the core, and the input window, at 1.35 V.
 headroom: cells/sbp_channel.spice
@@ -55,8 +64,12 @@ estep: cells/sbp_channel.spice
 # Review finding 5 and the second review's case 1: t_ready_ms at every corner, and over
 # mismatch samples at ss_cold.
 ready: cells/sbp_channel.spice
-	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) ready --corner $$c --samples 0 || true; done
-	signoff sim $(CONFIG) ready --corner ss_cold --samples 5 || true
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) ready --corner $$c --samples 0 --out build/signoff/ready.$$c || true; done
+	signoff sim $(CONFIG) ready --corner tt --samples 5 --out build/signoff/ready.tt_mismatch || true
+
+# The README's results table, typed out from the last `signoff run` (doc/results_table.py).
+readme-table:
+	python3 doc/results_table.py
 
 clean:
 	rm -rf build

@@ -23,9 +23,12 @@ let h = v(out) - v(vref)
 let hdb = db(h)
 let peak = vecmax(hdb)
 let lvl = peak - 3.0103
-meas ac gain_db find hdb at=20
-meas ac f_hp_hz when hdb=lvl rise=1
-meas ac f_lp_hz when hdb=lvl fall=last
+meas ac g20 find hdb at=20
+meas ac fhp when hdb=lvl rise=1
+meas ac flp when hdb=lvl fall=last
+let gain_db = g20
+let f_hp_hz = fhp
+let f_lp_hz = flp
 echo "gain_db = $&gain_db"
 echo "peak_db = $&peak"
 echo "f_hp_hz = $&f_hp_hz"
@@ -35,8 +38,9 @@ ac dec 40 1u 100k
 let h2 = v(out) - v(vref)
 let hdb2 = db(h2)
 let lvl2 = vecmax(hdb2) - 3.0103
-meas ac f_hp_lowgmin_hz when hdb2=lvl2 rise=1
-let f_hp_shift_pct = 100*(f_hp_lowgmin_hz - ac1.f_hp_hz)/ac1.f_hp_hz
+meas ac fhp2 when hdb2=lvl2 rise=1
+let f_hp_lowgmin_hz = fhp2
+let f_hp_shift_pct = 100*(fhp2 - ac1.fhp)/ac1.fhp
 echo "f_hp_lowgmin_hz = $&f_hp_lowgmin_hz"
 echo "f_hp_shift_pct = $&f_hp_shift_pct"
 .endc

@@ -1,36 +1,53 @@
 skybiopot ready: time from power-up and from re-enable to a working channel
-* Not a row: a recorded figure (review finding 5; second review, case 1). From the supply off
-* (op at vdd = 0 with the electrodes on), vdd and en ramp up in 10 us; a 2 mVpp 20 Hz
-* differential tone rides on the 300 mV electrode offset (10 kohm each side, 1 pF load). At
-* 0.5 s en falls, and rises again after tdis seconds disabled (20 s; the make target sets 2 s
-* at ff_hot). The deck writes time, out - vref and the tone to ready_wave.txt;
-* benches/settle.py prints t_ready_up_ms (0 to 0.5 s) and t_ready_en_ms (from en rising):
-* the time until out stays within 50 mV of vref and the gain within 0.5 dB of 40 dB.
+* Not a row: a recorded figure (review finding 5; second review, case 1). Two copies of the
+* channel share the electrodes (a 2 mVpp 20 Hz differential tone over the 300 mV offset, 10 kohm
+* each side per copy, 1 pF load each):
+*   up: its supply and en ramp together from 0 in 10 us (the op is taken with the supply off);
+*   en: its supply is on and it starts from its disabled operating point (en low), the state that
+*       any long disable ends in, since the reference is never gated and the settle switches hold
+*       xp, xn and out at vref while disabled; en rises at 10 ms in 10 us.
+* Both run 0.5 s with a 2 us maximum step: the release of the settle switches and the core's
+* start are us-scale events, and a 20 to 250 us step moved the outcome by hundreds of mV in some
+* mismatch samples (doc/design_notes.md). The deck writes time, out - vref and the tone for each
+* copy, and the instant each copy's core was enabled (the settle switches' release);
+* benches/settle.py prints t_ready_up_ms and t_ready_en_ms: the time until out stays within 50 mV
+* of its ideal value and the gain within 0.5 dB of 40 dB. The ideal value is 100 (vin - vin at the
+* release): the held inputs take the electrodes' value at that instant as their zero, so a tone
+* at its peak then leaves out 100 mV off vref, removed only at the HP time constant; that is the
+* input's doing, not the channel's. No figure if a copy is not ready by 0.5 s.
+* Each copy is its own mismatch draw.
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
-.param tdis = 20
 .param vcm = {0.4*vdd}
-.param tdisv = {tdis}
-.param ten = {0.5 + tdisv}
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Ven en 0 pwl(0 0 10u {vdd} 0.5 {vdd} 0.50001 0 {ten} 0 {ten + 10u} {vdd})
 Vep elecp 0 dc {vcm + 0.3} sin({vcm + 0.3} 0.5m 20 0 0 0)
 Ven2 elecn 0 dc {vcm} sin({vcm} 0.5m 20 0 0 180)
-Rsp elecp inp 10k
-Rsn elecn inn 10k
-Xch inp inn out vref en vdd 0 sbp_channel
-Cadc out 0 1p
-Bten nten 0 v = {ten}
-.save v(out) v(vref) v(elecp) v(elecn) v(nten)
-.tran 0.25m {ten + 0.5} 0 0.25m
+* up: supply and en ramp together
+Vddu vddu 0 pwl(0 0 10u {vdd})
+Rspu elecp inpu 10k
+Rsnu elecn innu 10k
+Xup inpu innu outu vrefu vddu vddu 0 sbp_channel
+Cadcu outu 0 1p
+* en: supply on, en low in the operating point, rising at 10 ms
+Vdde vdde 0 {vdd}
+Vene ene 0 pwl(0 0 10m 0 10.01m {vdd})
+Rspe elecp inpe 10k
+Rsne elecn inne 10k
+Xen inpe inne oute vrefe ene vdde 0 sbp_channel
+Cadce oute 0 1p
+.save v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn)
+.tran 0.25m 0.5 0 2u
 .control
 run
-let tenv = v(nten)[0]
-echo "$&tenv" > ready_ten.txt
-linearize v(out) v(vref) v(elecp) v(elecn)
-let x = v(out) - v(vref)
+meas tran trel_up when v(xup.enc)=0.5*v(vddu) rise=1
+meas tran trel_en when v(xen.enc)=0.5*v(vdde) rise=1
+echo "$&trel_up" > rel_up.txt
+echo "$&trel_en" > rel_en.txt
+linearize v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn)
+let xu = v(outu) - v(vrefu)
+let xe = v(oute) - v(vrefe)
 let vin = v(elecp) - v(elecn) - 0.3
 set wr_singlescale
-wrdata ready_wave.txt x vin
+wrdata ready_up.txt xu vin
+wrdata ready_en.txt xe vin
 .endc
 .end

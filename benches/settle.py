@@ -9,11 +9,13 @@ sample, out - vref stays within
     |out - vref - G * vin| <= offset_mv + (10^(0.5/20) - 1) * G * |vin|_peak
 
 of its ideal value: out within 50 mV of vref (offset_mv) and the tone's gain within 0.5 dB of
-G = 100 (40 dB). It prints `NAME_ms = (last time outside the band) - t0` in milliseconds,
+G = 100 (40 dB). With `--vin-ref T`, the ideal value is G * (vin - vin(T)): a channel whose
+inputs were held and released at T (the settle switches) takes the input at T as its zero, so
+its output is referred to that instant; T may be @FILE. It prints `NAME_ms = (last time outside the band) - t0` in milliseconds,
 0 if never outside. A record that ends outside the band (within its last settle window) has
 not settled: no figure, exit 1. Usage:
     settle.py FILE --t0 SECONDS [--until SECONDS] [--name t_ready] [--gain 100]
-              [--offset-mv 50] [--window 0.1]
+              [--offset-mv 50] [--window 0.1] [--vin-ref SECONDS]
 Only the samples from t0 to `until` (default: the record's end) are judged. `--t0 @NAME`
 reads t0 from the file NAME (a number that the deck wrote). Files may be relative to
 $SIGNOFF_DIR.
@@ -55,11 +57,25 @@ def read_record(path):
     return rows
 
 
-def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.1, until=None):
+def vin_at(rows, t):
+    """The tone at time t, interpolated linearly between samples."""
+    if not rows[0][0] <= t <= rows[-1][0]:
+        raise RecordError(f"vin-ref time {t:g} s is outside the record")
+    for a, b in zip(rows, rows[1:]):
+        if a[0] <= t <= b[0]:
+            w = 0.0 if b[0] == a[0] else (t - a[0]) / (b[0] - a[0])
+            return a[2] + w * (b[2] - a[2])
+    raise RecordError(f"vin-ref time {t:g} s not found")
+
+
+def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.1, until=None, vin_ref=None):
     """Seconds from t0 to the last sample outside the band; None if the record ends outside
     it (the last `window` seconds before `until` must be inside)."""
     if until is not None:
         rows = [r for r in rows if r[0] <= until]
+    if vin_ref is not None and rows:
+        v0 = vin_at(rows, vin_ref)
+        rows = [(t, x, v - v0) for t, x, v in rows]
     if not rows or rows[-1][0] - t0 < 2 * window:
         raise RecordError(f"the record ends under two windows after t0 = {t0:g} s")
     after = [r for r in rows if r[0] >= t0]
@@ -101,7 +117,7 @@ def read_t0(text):
 
 def main(argv):
     args = list(argv[1:])
-    opts = {"--t0": None, "--until": None, "--name": "t_ready", "--gain": "100", "--offset-mv": "50", "--window": "0.1"}
+    opts = {"--t0": None, "--until": None, "--vin-ref": None, "--name": "t_ready", "--gain": "100", "--offset-mv": "50", "--window": "0.1"}
     path = None
     while args:
         a = args.pop(0)
@@ -121,7 +137,8 @@ def main(argv):
         rows = read_record(path)
         t = ready_time(rows, t0, float(opts["--gain"]),
                        float(opts["--offset-mv"]), float(opts["--window"]),
-                       None if opts["--until"] is None else float(opts["--until"]))
+                       None if opts["--until"] is None else float(opts["--until"]),
+                       None if opts["--vin-ref"] is None else read_t0(opts["--vin-ref"]))
     except RecordError as e:
         print(f"settle.py: {e}", file=sys.stderr)
         return 1

@@ -112,3 +112,20 @@ def test_t0_from_file(tmp_path):
     r = subprocess.run([sys.executable, SCRIPT, "wave.txt", "--t0", "@t0.txt"],
                        capture_output=True, text=True, env=env)
     assert r.returncode != 0 and "_ms" not in r.stdout
+
+
+def test_vin_ref_takes_the_input_at_release_as_zero():
+    # Released at t = 0.2125 s, when the tone is at +1 mV: the output is 100 (vin - vin(trel)).
+    trel = 0.2125
+    v0 = 1e-3 * math.sin(2 * math.pi * 20 * trel)
+    r = [(t, 100 * (v - v0) if t >= trel else 0.0, v) for t, x, v in rows(t_end=1.0)]
+    assert settle.ready_time(r, 0.2) is None
+    t = settle.ready_time(r, 0.2, vin_ref=trel)
+    assert t is not None and t <= trel - 0.2 + 1e-3
+    # the reference taken half a period off (the tone at -1 mV) leaves 200 mV: never ready
+    assert settle.ready_time(r, 0.2, vin_ref=trel + 0.025) is None
+
+
+def test_vin_ref_outside_record_fails():
+    with pytest.raises(settle.RecordError):
+        settle.ready_time(rows(), 0.2, vin_ref=5.0)

@@ -60,3 +60,55 @@ schematic-level ngspice runs unless a note says otherwise.
    an index into the loop variable and returned the device's L. Fix: one line per device.
 16. **ready bench: signoff refused `--at tdis=2`** because the deck used `tdis` only inside
    another expression. Fix: `{tdis}` appears as a parameter value of its own.
+
+## Bias and settle (sbp_bias, sbp_settle)
+
+17. **Start-up switched off during a fast ramp.** vbp lagged vdd, the sense device charged the
+   start-up node before the loop ran, and the loop took 0.55 ms to start. Fix: a weak sense
+   device (L = 20 um) and a 0.2 pF MIM on the start-up node (bias_start: 2.4 / 3.7 / 1.6 us at
+   tt / ss_cold / ff_hot).
+18. **The hold as the second review suggested it oscillated.** With the OTA biased, xp tied to
+   vref and xn tied to out through a strong switch, the OTA is a unity follower with xn's 51 pF
+   behind the switch: 2.5 degrees of phase margin with 10 kohm, 4 degrees with 1 Mohm (a Tian
+   probe on the OTA alone, tt), and in the channel out swung +-0.3 V through the whole hold
+   (ready, tt). Cause: the two-stage OTA is sized for the channel's loop (feedback factor 1/102,
+   crossing at 4 kHz); at unity feedback its crossing lies above the long mirror's pole-zero
+   doublet and the second stage's pole with 51 pF. A switch of 100 Mohm or more makes the lag
+   network cross where the feedback factor is 1/102 again (56 degrees at 100 Mohm, 75 at
+   300 Mohm), but then xn settles with 5 to 50 ms and did not settle in the hold at ff_hot
+   (ready, ff_hot: rail-to-rail swings for 25 ms after power-up).
+19. **Fix chosen:** the core is off while the switches hold (sbp_settle drives the core's enable),
+   so no biased OTA ever meets the closed switches; the switches open, then the bias starts and
+   the channel's own loop (90 degrees) takes over. Left: out starts at vref plus the OTA's offset
+   times the noise gain (101), which the pseudo-resistors remove with the HP time constant.
+20. **The reference drifted while disabled.** With en low the divider was open; vref floated to
+   5 to 14 mV and the held nodes with it; after re-enable they had to travel 0.6 V (ready, tt:
+   -280 mV on out 0.5 s after en rose). Fix: the divider is never gated (0.4 uA while disabled).
+21. **An RC timer on poly was 1000 times too fast.** 0.5 Mohm on 5 pF is 2.5 us, not 2.5 ms (the
+   same slip as the plan's reference time constant). Fix: a current timer on its own reference
+   branch (1 uA while timing only, mirrored down 430 times into 7.6 pF).
+22. **The hold ended during the supply ramp.** The positive-feedback pull-up on the timer node,
+   gated by inv1's output, was on while that output still lagged the ramp, and ended the hold at
+   5 us. Without it, the timer node stopped at inv1's threshold when the reference opened and
+   inv1 drew 16 nA (tt) to 150 nA (ff_hot) for good. Fix: the pull-up kept, and inv1's output
+   coupled to vdd by a 0.2 pF MIM so that it follows a fast ramp (settle_hold: t_hold 1.76 / 2.75
+   / 1.11 ms at tt / ss_cold / ff_hot; static current after the hold 0.6 pA / 0.08 pA / 11 pA).
+
+## Found and still open (listed in signoff/pending)
+
+23. **Large-signal oscillation at ff_hot.** With out more than about 0.35 V from xn, PR- conducts
+   (nA at ff_hot) and turns the loop into the same follower as in note 18. Seen at power-up at
+   ff_hot (ready: out swings rail to rail for about 25 ms after the hold). Rows start from the
+   quiescent point and do not see it. To look at: two elements in series or a longer hold at
+   ff_hot; a load-tolerant OTA.
+24. **Power-up offsets over mismatch.** ready over five samples at tt: after re-enable every
+   sample is within 55 mV of vref at once, but after power-up two samples start 160 and 270 mV
+   off, more than 101 times their offset. In a run without the tone (a debug deck, five samples)
+   power-up and re-enable agree within 10 mV, so the tone's phase at release or the excursion of
+   out as the core starts (out dips to 0.09 V for about 0.1 ms while PR- conducts) is the
+   candidate; not settled.
+25. **CMRR at ff_hot and 1.35 V over mismatch.** The row's samples run at tt; `make cmrr-corners`
+   runs 20 at ss_cold (worst 83.8 dB) and at ff_hot (worst 42.8 dB, one sample under 50 dB, with
+   its common-mode gain at -3.4 dB). The headroom run shows the input pair 50 mV from the edge of
+   saturation at ff and 1.35 V: a mismatch sample pushes it out. To look at: the mirror's Vgs
+   (wider M3/M4) or the pair's.
