@@ -34,7 +34,7 @@ Rspe elecp inpe 10k
 Rsne elecn inne 10k
 Xen inpe inne oute vrefe ene vdde 0 sbp_channel
 Cadce oute 0 1p
-.save v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn)
+.save v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn) v(xup.enc) v(xen.enc) v(vddu) v(vdde)
 .tran 0.25m 0.5 0 2u
 .control
 run

@@ -45,11 +45,15 @@ def table(run):
             vals = values.get((spec["name"], c), [])
             if not vals:
                 cols.append("-")
-            elif len({w for _, w, _ in vals}) > 1:
-                lo, hi = min(v for v, _, _ in vals), max(v for v, _, _ in vals)
-                cols.append(f"{fmt(lo)} to {fmt(hi)} ({len({w for _, w, _ in vals})} samples)")
             else:
-                cols.append(fmt(vals[0][0]))
+                at = sorted({p for _, w, _ in vals for p in w.split()[1:] if "=" in p})
+                note = ", ".join(at)
+                if len({w for _, w, _ in vals}) > 1:
+                    lo, hi = min(v for v, _, _ in vals), max(v for v, _, _ in vals)
+                    n = len({w for _, w, _ in vals})
+                    cols.append(f"{fmt(lo)} to {fmt(hi)} ({n} samples{', ' + note if note else ''})")
+                else:
+                    cols.append(fmt(vals[0][0]) + (f" ({note})" if note else ""))
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         out.append(f"| {name} | {' '.join(lim)} | {spec.get('unit', '')} | "
                    + " | ".join(cols) + f" | {status.get(spec['about'], 'not in the run')} |")

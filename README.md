@@ -50,13 +50,46 @@ run by `doc/results_table.py` (`make readme-table`); the status is signoff's. CI
 same command on every landing.
 
 <!-- results:begin -->
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Status (signoff) |
+|---|---|---|---|---|---|---|
+| function_tt | >= 39.5 <= 40.5 | dB | 39.88 | - | - | met on the schematic |
+| function | >= 39.5 <= 40.5 | dB | 39.88 | 39.88 | 39.95 | met on the schematic |
+| gain | >= 39.5 <= 40.5 | dB | 39.88 | 39.88 | 39.88 | met on the schematic |
+| hp_corner | <= 0.5 | Hz | 0.002237 | 5.741e-05 | 0.2262 | met on the schematic |
+| lp_corner | >= 1000 | Hz | 3955 | 3099 | 5244 | met on the schematic |
+| noise | <= 5 | uV | 2.369 | 2.356 | 2.396 | met on the schematic |
+| cmrr | >= 50 | dB | 75.54 to 109.2 (20 samples, vdd=1.35) | - | - | met on the schematic |
+| thd | <= 1 | % | - | 0.05224 to 0.05495 (20 samples) | - | met on the schematic |
+| power | <= 21 | uW | 10.81 | - | - | met on the schematic |
+| pm | >= 60 | deg | 90.23 | 90.58 | 89.95 | met on the schematic |
+| startup | <= 1 | ms | 0.002426 | 0.003671 | 0.001606 | met on the schematic |
+| model_flp | <= 15 | % | - | - | - | not measured |
+| nef (stretch) | <= 5 |  | 7.521 | - | - | missed on the schematic (stretch) |
 <!-- results:end -->
 
-Figures of the runs that are not rows (make targets; `signoff sim`, schematic, 2026-12-25):
+Figures of runs that are not rows, or of row benches beyond their row: schematic netlists,
+`signoff sim` through the make target named, on 2026-12-25. The ready run refers the output
+to the electrodes' value at the release of the settle switches (benches/ready.sp); the estep
+recovery is to the gain within 0.5 dB and out within 250 mV of vref (the output's linear
+range); `make ready` runs at 2 us steps, since coarser steps moved the outcome of the release.
 
 | Run | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-FIGURES_PLACEHOLDER
+| ota_ol (`make blocks`) | A0 dB; GBW kHz (at 1 kHz); Cp pF | 83.4; 433; 2.38 | 83.1; 404; 2.35 | 83.9; 454; 2.44 |
+| ota_ol | OTA supply current uA; slew V/ms | 5.75; 23.8 | 5.72; 21.5 | 5.78; 26.7 |
+| startup (row bench) | settled bias current uA (expected n phiT ln 8 / Rs) | 0.503 (0.506) | 0.410 (0.416) | 0.659 (0.652) |
+| pr_dc (`make prsweep`) | R0 Tohm; f_HP with Cf = 0.5 pF, Hz | 100.5; 0.0032 | 3666; 8.7e-5 | 0.98; 0.32 |
+| pr_dc | I(0.3 V)/I(0.03 V), both polarities | 3525, 813 | 7027, 2073 | 1478, 243 |
+| ac (row bench) | f_HP shift with gmin 100 times lower, % | 0.013 | -0.11 | 0.0002 |
+| headroom at 1.35 V (`make headroom`) | least Vds - Vdsat, mV (device) | 140 (Rz replica source) | 111 (Rz replica source) | 51 (input pair) |
+| headroom at 1.35 V | input common-mode window, V (vref 0.54 V) | 0.27 to 0.87 | 0.16 to 0.76 | 0.41 to 0.98 |
+| settle_hold (`make blocks`) | t_hold ms; xp - xn step at release mV | 1.76; -0.007 | 2.75; -0.36 | 1.11; 0.15 |
+| vref_op (`make blocks`) | vref / vdd; vref noise 0.5 Hz-1 kHz uVrms | 0.4000; 3.85 | 0.4000; 3.83 | 0.4000; 3.92 |
+| power (row bench) | supply current uA, enabled; disabled (the reference alone), nA | 7.21; 400 | - | - |
+| ready (`make ready`) | t_ready after power-up / after re-enable, ms | 0 / 0 | 0 / 0 | up: oscillates for the whole 0.5 s; en: 0 mV at release, drifting to 143 mV by 0.5 s (no figure) |
+| ready, 5 mismatch samples at tt | copies within 50 mV of the ideal output 2 ms after release | 9 of 10 (the tenth 62 to 76 mV) | - | - |
+| estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 614 / 4471 / 87 / 42 | 11741 / not within 30 s / 1367 / 0 | - |
+| cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 75.5 (the row's run) | 83.8 | 42.8 (one sample under 50) |
 
 ## Use
 

@@ -101,12 +101,16 @@ schematic-level ngspice runs unless a note says otherwise.
    ff_hot (ready: out swings rail to rail for about 25 ms after the hold). Rows start from the
    quiescent point and do not see it. To look at: two elements in series or a longer hold at
    ff_hot; a load-tolerant OTA.
-24. **Power-up offsets over mismatch.** ready over five samples at tt: after re-enable every
-   sample is within 55 mV of vref at once, but after power-up two samples start 160 and 270 mV
-   off, more than 101 times their offset. In a run without the tone (a debug deck, five samples)
-   power-up and re-enable agree within 10 mV, so the tone's phase at release or the excursion of
-   out as the core starts (out dips to 0.09 V for about 0.1 ms while PR- conducts) is the
-   candidate; not settled.
+24. **Offsets after the release, over mismatch, and a bench that misread them.** The first ready
+   bench (one copy, 0.25 ms maximum step, 20 s disabled) showed 160 to 270 mV after power-up in
+   two of five samples at tt. Two causes in the bench: the step was too coarse for the us-scale
+   release and core start (the same samples gave -250, +30 or -300 mV at 20, 5 and 2 us steps),
+   and the held inputs take the electrodes' value at the release as their zero, so the 1 mV tone
+   left up to 100 mV of output offset that the bench counted as the channel's. Fix: 2 us steps, a
+   disabled copy that starts from its operating point, and the output referred to the input at
+   the release (`settle.py --vin-ref`). Left: 8 to 76 mV in ten copies (five samples, two copies
+   each), the OTA's offset times 101; one copy over 50 mV (signoff/pending: ready_mismatch).
+   A run at 1 us steps checks that 2 us is fine enough (see the README).
 25. **CMRR at ff_hot and 1.35 V over mismatch.** The row's samples run at tt; `make cmrr-corners`
    runs 20 at ss_cold (worst 83.8 dB) and at ff_hot (worst 42.8 dB, one sample under 50 dB, with
    its common-mode gain at -3.4 dB). The headroom run shows the input pair 50 mV from the edge of
