@@ -6,9 +6,11 @@ skybiopot ready: time from power-up and from re-enable to a working channel
 *   en: its supply is on and it starts from its disabled operating point (en low), the state that
 *       any long disable ends in, since the reference is never gated and the settle switches hold
 *       xp, xn and out at vref while disabled; en rises at 10 ms in 10 us.
-* Both run 0.5 s with a 2 us maximum step: the release of the settle switches and the core's
-* start are us-scale events, and a 20 to 250 us step moved the outcome by hundreds of mV in some
-* mismatch samples (doc/design_notes.md). The deck writes time, out - vref and the tone for each
+* Both run 0.5 s with a 10 us maximum step and trtol = 1 (ngspice's default is 7): the release of
+* the settle switches and the core's start are us-scale events inside the run, and with the
+* default truncation-error tolerance a 2 to 250 us step jumped over them and gave offsets of
+* hundreds of mV, or a relaxation oscillation at ff_hot, that a 0.1 us run does not show
+* (doc/design_notes.md). trtol = 1 at 2, 5 or 20 us matched the 0.1 us run. The deck writes time, out - vref and the tone for each
 * copy, and the instant each copy's core was enabled (the settle switches' release);
 * benches/settle.py prints t_ready_up_ms and t_ready_en_ms: the time until out stays within 50 mV
 * of its ideal value and the gain within 0.5 dB of 40 dB. The ideal value is 100 (vin - vin at the
@@ -35,7 +37,8 @@ Rsne elecn inne 10k
 Xen inpe inne oute vrefe ene vdde 0 sbp_channel
 Cadce oute 0 1p
 .save v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn) v(xup.enc) v(xen.enc) v(vddu) v(vdde)
-.tran 0.25m 0.5 0 2u
+.options trtol=1
+.tran 0.25m 0.5 0 10u
 .control
 run
 meas tran trel_up when v(xup.enc)=0.5*v(vddu) rise=1

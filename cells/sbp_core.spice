@@ -5,5 +5,5 @@
 * shares it. en is driven by sbp_settle's enc in the channel.
 .subckt sbp_core inp inn out vbp en vdd vss
 Xbias vbp en vdd vss sbp_bias
-Xota  inp inn out vbp vdd vss sbp_ota
+Xota  inp inn out vbp en vdd vss sbp_ota
 .ends sbp_core

@@ -1,12 +1,12 @@
 * sbp_ota: two-stage Miller OTA of skybiopot (architecture section 3). Hand-written.
 * Ports: inp (non-inverting: out rises with inp), inn, out, vbp (PMOS bias line, 0.25 uA per
-* W=2 L=6 pfet_01v8_lvt unit at tt), vdd, vss.
+* W=2 L=6 pfet_01v8_lvt unit at tt), en (the core's enable, a level), vdd, vss.
 * Sized by sizing/gp_size.py (inversion coefficient, geometric program; fits sizing/gmid_fit.toml).
 * The GP's optimum at the plan's noise split: I1 = 2.56 uA per pair device, I6 = 0.48 uA,
 * L1 = 2 um, L3 = 20 um, Cc = 16.8 pF; built as 2.5 uA (20-unit tail), 0.5 uA (2-unit load),
 * Cc = 14 MIM units. IC and gm/ID below are gp_size.py's as-built table at tt.
 * Supply current 2 x 2.5 + 0.5 + 0.25 (Rz replica) = 5.75 uA at tt.
-.subckt sbp_ota inp inn out vbp vdd vss
+.subckt sbp_ota inp inn out vbp en vdd vss
 
 * Tail: 20 PMOS units (W=2 L=6 each) from vbp = 5.0 uA (IC 11.3); Vsd,sat 0.15 V at ss_cold.
 XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
@@ -56,6 +56,15 @@ XM5r vgr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd
 XRd vgr vgr nr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XM6r nr nr vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=20 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58
 
+* Disable: with vbp at vdd the tail and M7 are off, but n1 floated up to ~0.4 V (ff_hot), so M6
+* went on and pulled out down; held at vref by the settle switches, out dragged vref, and at release
+* out crashed and set off a relaxation through PR- (doc/design_notes.md). Mcl holds n1 at vss while
+* en is low. Mei/Men: en inverter, minimum logic devices. Mcl: L=1 so that its off leakage into n1
+* (pA at ff_hot, against the first stage's ~10 Mohm) is harmless; its drain adds ~1 fF to n1.
+XMei enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcl n1 enb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Estimated wire loads (replaced by extraction once drawn).
 Cw_tail tail vss 5f  $ wire estimate
 Cw_nm nm vss 5f      $ wire estimate
@@ -63,5 +72,6 @@ Cw_n1 n1 vss 5f      $ wire estimate
 Cw_nz nz vss 5f      $ wire estimate
 Cw_vgr vgr vss 5f    $ wire estimate
 Cw_nr nr vss 5f      $ wire estimate
+Cw_enb enb vss 5f    $ wire estimate
 Cb_out out vss 1.77p $ MIM bottom-plate estimate (10% of Cc on its bottom plate, out)
 .ends sbp_ota

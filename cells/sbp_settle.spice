@@ -4,7 +4,7 @@
 * en (the channel's enable, a level: vdd = on), enc (out: the core's enable), vdd, vss.
 *
 * While en is low, and for t_hold after en rises or after the supply comes up with en high:
-*   S1 (xp-vref), S2 (xn-out) and S3 (out-vref) are on, and enc is low: the core (bias and OTA) is
+*   S1 (xp-vref), S2 (xn-vref) and S3 (out-vref) are on, and enc is low: the core (bias and OTA) is
 *   off, so no offset current can flow into vref through the closed switches (second review,
 *   case 1) and no follower loop is formed (with the OTA biased and xn tied to out, the OTA is a
 *   unity follower loaded by xn's 51 pF, with 2.5 to 20 degrees of phase margin: it oscillated,
@@ -30,8 +30,11 @@
 * (~9 fC, ~0.1 mV on 51 pF at release) and the off leakage small. Ron ~0.1 to 0.2 Mohm: 51 pF settles
 * in ~10 us, far inside t_hold.
 XS1 xp hold vref vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-* S2: xn to out, the same device as S1, so that their leakage and release charge match on xp and xn.
-XS2 xn hold out vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* S2: xn to vref, the same device as S1, so that their leakage and release charge match on xp and xn.
+* To vref, not to out: xp and xn then leave the hold at the same potential however vref and out
+* move during the release (with S2 on out, xn left 45 mV below xp at ff_hot and the channel went
+* into a relaxation through PR-; doc/design_notes.md).
+XS2 xn hold vref vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * S3: out to vref; out has no high-impedance role (the OTA drives it), so one finger.
 XS3 out hold vref vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- en inverter: minimum logic devices (en is a rail-to-rail level) ---

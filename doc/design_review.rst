@@ -105,7 +105,8 @@ Second review
        10 kohm switch, 4 degrees at 1 Mohm (simulated); in the channel out swung by +-0.3 V for
        the whole hold. A weak switch (~100 Mohm to 1 Gohm) kept the loop stable but did not
        settle in the hold at ff_hot. The fix built: sbp_settle disables the core (its ``enc``
-       drives the core's enable) while it holds, so no biased OTA ever sees the closed switches;
+       drives the core's enable) while it holds xp, xn and out at vref, so no biased OTA ever sees
+       the closed switches;
        the three switches open, then the bias starts with xp = xn = vref and the channel's own
        loop (90 degrees) takes over. The reference is no longer gated by en, so the held nodes
        cannot drift while disabled. Left: out starts at vref plus the offset times the noise gain.
@@ -136,6 +137,11 @@ Changes to the plan met while building
      - The start-up bench reads the bias current at the core's ports (the same deck serves the
        extracted core); the settle timer runs while the bias is off, on its own reference.
      - Row startup; ``settle_hold``.
+   * - sbp_ota has an en port (a clamp holds n1 at vss while disabled); sbp_settle's S2 ties xn
+       to vref, not to out.
+     - Without the clamp the disabled OTA's second stage conducted, dragged the held nodes, and
+       the release at ff_hot set off a relaxation oscillation through PR- (doc/design_notes.md).
+     - ``make ready`` at ff_hot.
    * - OTA currents: tail 5 uA, second stage 0.5 uA (plan: 4 and 2 uA).
      - The geometric program's optimum under the plan's noise split (mirror flicker binds).
      - ``make sizing``; rows noise, pm, power.

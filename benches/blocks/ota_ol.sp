@@ -17,7 +17,7 @@ Vddb vddb 0 {vdd}
 XMb vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Ib vbp 0 0.5u
 
-Xota xp xn out vbp vdd 0 sbp_ota
+Xota xp xn out vbp vdd vdd 0 sbp_ota
 
 Vref vref 0 {vr}
 * non-inverting input: vref + AC 1 V (open-loop run) + a 50 mV step (slew)

@@ -55,14 +55,14 @@ same command on every landing.
 | function_tt | >= 39.5 <= 40.5 | dB | 39.88 | - | - | met on the schematic |
 | function | >= 39.5 <= 40.5 | dB | 39.88 | 39.88 | 39.95 | met on the schematic |
 | gain | >= 39.5 <= 40.5 | dB | 39.88 | 39.88 | 39.88 | met on the schematic |
-| hp_corner | <= 0.5 | Hz | 0.002237 | 5.741e-05 | 0.2262 | met on the schematic |
+| hp_corner | <= 0.5 | Hz | 0.002239 | 5.701e-05 | 0.2262 | met on the schematic |
 | lp_corner | >= 1000 | Hz | 3955 | 3099 | 5244 | met on the schematic |
 | noise | <= 5 | uV | 2.369 | 2.356 | 2.396 | met on the schematic |
-| cmrr | >= 50 | dB | 75.54 to 109.2 (20 samples, vdd=1.35) | - | - | met on the schematic |
-| thd | <= 1 | % | - | 0.05224 to 0.05495 (20 samples) | - | met on the schematic |
+| cmrr | >= 50 | dB | 77.36 to 121.7 (20 samples, vdd=1.35) | - | - | met on the schematic |
+| thd | <= 1 | % | - | 0.05257 to 0.05482 (20 samples) | - | met on the schematic |
 | power | <= 21 | uW | 10.81 | - | - | met on the schematic |
 | pm | >= 60 | deg | 90.23 | 90.58 | 89.95 | met on the schematic |
-| startup | <= 1 | ms | 0.002426 | 0.003671 | 0.001606 | met on the schematic |
+| startup | <= 1 | ms | 0.002466 | 0.003671 | 0.001634 | met on the schematic |
 | model_flp | <= 15 | % | - | - | - | not measured |
 | nef (stretch) | <= 5 |  | 7.521 | - | - | missed on the schematic (stretch) |
 <!-- results:end -->
@@ -71,7 +71,8 @@ Figures of runs that are not rows, or of row benches beyond their row: schematic
 `signoff sim` through the make target named, on 2026-12-25. The ready run refers the output
 to the electrodes' value at the release of the settle switches (benches/ready.sp); the estep
 recovery is to the gain within 0.5 dB and out within 250 mV of vref (the output's linear
-range); `make ready` runs at 2 us steps, since coarser steps moved the outcome of the release.
+range); `make ready` runs with trtol = 1, since ngspice's default tolerance stepped over the us-scale
+release (doc/design_notes.md, note 24).
 
 | Run | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -86,8 +87,8 @@ range); `make ready` runs at 2 us steps, since coarser steps moved the outcome o
 | settle_hold (`make blocks`) | t_hold ms; xp - xn step at release mV | 1.76; -0.007 | 2.75; -0.36 | 1.11; 0.15 |
 | vref_op (`make blocks`) | vref / vdd; vref noise 0.5 Hz-1 kHz uVrms | 0.4000; 3.85 | 0.4000; 3.83 | 0.4000; 3.92 |
 | power (row bench) | supply current uA, enabled; disabled (the reference alone), nA | 7.21; 400 | - | - |
-| ready (`make ready`) | t_ready after power-up / after re-enable, ms | 0 / 0 | 0 / 0 | up: oscillates for the whole 0.5 s; en: 0 mV at release, drifting to 143 mV by 0.5 s (no figure) |
-| ready, 5 mismatch samples at tt | copies within 50 mV of the ideal output 2 ms after release | 9 of 10 (the tenth 62 to 76 mV) | - | - |
+| ready (`make ready`) | t_ready after power-up / after re-enable, ms | 0 / 0 | 0 / 0 | no figure: both copies within 21 mV at 2 ms, then drifting to 56 / 143 mV by 0.5 s |
+| ready, 5 mismatch samples at tt | t_ready, ms; largest offset from the ideal output 2 ms after release | 0 in all 10 copies; 57 mV (band 62 mV) | - | - |
 | estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 614 / 4471 / 87 / 42 | 11741 / not within 30 s / 1367 / 0 | - |
 | cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 75.5 (the row's run) | 83.8 | 42.8 (one sample under 50) |
 

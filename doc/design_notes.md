@@ -96,21 +96,31 @@ schematic-level ngspice runs unless a note says otherwise.
 
 ## Found and still open (listed in signoff/pending)
 
-23. **Large-signal oscillation at ff_hot.** With out more than about 0.35 V from xn, PR- conducts
-   (nA at ff_hot) and turns the loop into the same follower as in note 18. Seen at power-up at
-   ff_hot (ready: out swings rail to rail for about 25 ms after the hold). Rows start from the
-   quiescent point and do not see it. To look at: two elements in series or a longer hold at
-   ff_hot; a load-tolerant OTA.
-24. **Offsets after the release, over mismatch, and a bench that misread them.** The first ready
-   bench (one copy, 0.25 ms maximum step, 20 s disabled) showed 160 to 270 mV after power-up in
-   two of five samples at tt. Two causes in the bench: the step was too coarse for the us-scale
-   release and core start (the same samples gave -250, +30 or -300 mV at 20, 5 and 2 us steps),
-   and the held inputs take the electrodes' value at the release as their zero, so the 1 mV tone
-   left up to 100 mV of output offset that the bench counted as the channel's. Fix: 2 us steps, a
-   disabled copy that starts from its operating point, and the output referred to the input at
-   the release (`settle.py --vin-ref`). Left: 8 to 76 mV in ten copies (five samples, two copies
-   each), the OTA's offset times 101; one copy over 50 mV (signoff/pending: ready_mismatch).
-   A run at 1 us steps checks that 2 us is fine enough (see the README).
+23. **A relaxation oscillation after power-up at ff_hot** (ready at ff_hot: rail to rail for the
+   whole 0.5 s). Cause, from a 1 us run of the release: with the core disabled, vbp at vdd turns
+   the tail and M7 off, but n1 floated up to 0.4 V, so M6 conducted and pulled out down; held at
+   vref through S3, out dragged vref and the held nodes 60 mV low. At the release vref jumped back
+   while S1 still closed (xp +38 mV), out fell to vss as S3 opened and kicked xn down through Cf-
+   (xn tied to out, not to vref): 45 mV between the OTA's inputs, so it slewed to a rail, where
+   |out - xn| reached 0.7 to 1 V and PR- conducted hard enough (its forward path) to throw xn
+   past xp; the OTA slewed to the other rail and the cycle repeated every 140 us. Fix at the
+   cause: sbp_ota holds n1 at vss while en is low (Mcl, with an en inverter; the OTA gained an en
+   port), and S2 ties xn to vref, like S1 ties xp, so that the two inputs leave the hold at one
+   potential. The same run then releases cleanly (out within 30 mV of vref 0.1 ms after).
+   The large-signal hazard itself remains: whenever out is driven far from xn at ff_hot (an
+   electrode step, a saturating artefact), PR- conducts strongly; estep is run at tt and ss_cold
+   only so far (signoff/pending: ff_hot_large_signal).
+24. **Offsets after the release, and a bench that misread them.** The first ready bench (one
+   copy, 0.25 ms maximum step, 20 s disabled) showed 160 to 270 mV after power-up in two of five
+   samples at tt, and a relaxation oscillation at ff_hot. Two causes in the bench. The release of
+   the settle switches and the core's start are us-scale events inside a 0.5 s run, and with
+   ngspice's default truncation-error tolerance (trtol 7) a 2 to 250 us step jumped over them:
+   the same ff_hot release gave a 70 mV split between xp and xn and a sustained oscillation at a
+   2 us step, and a clean release at 1 us, at 0.1 us, and at 2 to 20 us with trtol = 1. And the
+   held inputs take the electrodes' value at the release as their zero, so the 1 mV test tone
+   left up to 100 mV of output offset that the bench counted as the channel's. Fix: trtol = 1
+   and a 10 us step, a disabled copy that starts from its operating point, and the output
+   referred to the input at the release (`settle.py --vin-ref`).
 25. **CMRR at ff_hot and 1.35 V over mismatch.** The row's samples run at tt; `make cmrr-corners`
    runs 20 at ss_cold (worst 83.8 dB) and at ff_hot (worst 42.8 dB, one sample under 50 dB, with
    its common-mode gain at -3.4 dB). The headroom run shows the input pair 50 mV from the edge of
