@@ -56,9 +56,10 @@ blocks:
 headroom: cells/sbp_channel.spice
 	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$c --samples 0 --schematic --at vdd=1.35 --out build/signoff/headroom.$$c || exit 1; done
 
-# Review finding 4: +-300 mV steps on each electrode at tt and ss_cold, recovery time.
+# Review finding 4: +-300 mV steps on each electrode at tt and ss_cold (and ff_hot, where the
+# pseudo-resistors conduct most), recovery time.
 estep: cells/sbp_channel.spice
-	@for c in tt ss_cold; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
+	@for c in tt ss_cold ff_hot; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
 	  signoff sim $(CONFIG) estep --corner $$c --samples 0 --at $$s --out build/signoff/estep.$$c.$$s || true; done; done
 
 # Review finding 5 and the second review's case 1: t_ready_ms at every corner, and over

@@ -7,7 +7,7 @@
 * The divider is not gated by en: the specification's enable gates the bias, and a reference
 * that floats while disabled drifts to vss in seconds (0.4 vdd away), where sbp_settle holds xp,
 * xn and out with it; re-enabled, the held nodes then had to travel 0.6 V through the settle
-* switches' weak hold (ready bench: -280 mV on out 0.5 s after en rose at tt, doc/design_notes.md).
+* switches (ready bench, a first cut: -280 mV on out 0.5 s after en rose at tt; doc/design_notes.md).
 * It also keeps the ADC's reference pin valid. Cost: 0.4 uA while disabled.
 *
 * FALLBACK: res_high_po, not the specification's res_xhigh_po. In the combined models res_xhigh_po's
@@ -16,7 +16,7 @@
 * 1.7 nV/rtHz (its two ~92 ohm heads only) against 111 nV/rtHz for 4kTR, and the same R at 0, 27 and
 * 70 C (the kit's body tc1 is -2.47e-3/K). The noise cannot be worked round with kit devices, so the
 * divider is res_high_po, whose body is a plain resistor (noise and tc simulated). A design-review
-* item for the lead (architecture section 6). The false operating point was not seen (en high or low).
+* item (doc/design_review.rst; architecture section 6). The false operating point was not seen.
 .subckt sbp_vref vref vdd vss
 * divider: five equal units of res_high_po, w 0.35 (the kit's narrow standard width: least area at
 * 317 ohm/sq), l 753: 750 kohm each at tt (815 k ss_cold, 678 k ff_hot). Body terminal on vss.

@@ -112,7 +112,7 @@ Second review
        cannot drift while disabled. Left: out starts at vref plus the offset times the noise gain.
      - ``benches/blocks/settle_hold.sp`` (t_hold, release step, out - vref after release);
        ``make ready`` at every corner and over five mismatch samples at tt; what is still open
-       stands in signoff/pending (ready_mismatch, ff_hot_large_signal).
+       stands in signoff/pending (ready_mismatch, ready_ff_hot_drift).
 
 Changes to the plan met while building
 --------------------------------------

@@ -84,13 +84,13 @@ release (doc/design_notes.md, note 24).
 | ac (row bench) | f_HP shift with gmin 100 times lower, % | 0.013 | -0.11 | 0.0002 |
 | headroom at 1.35 V (`make headroom`) | least Vds - Vdsat, mV (device) | 140 (Rz replica source) | 111 (Rz replica source) | 51 (input pair) |
 | headroom at 1.35 V | input common-mode window, V (vref 0.54 V) | 0.27 to 0.87 | 0.16 to 0.76 | 0.41 to 0.98 |
-| settle_hold (`make blocks`) | t_hold ms; xp - xn step at release mV | 1.76; -0.007 | 2.75; -0.36 | 1.11; 0.15 |
+| settle_hold (`make blocks`) | t_hold ms; xp - xn step at release mV | 1.76; -0.18 | 2.75; -0.39 | 1.11; -0.13 |
 | vref_op (`make blocks`) | vref / vdd; vref noise 0.5 Hz-1 kHz uVrms | 0.4000; 3.85 | 0.4000; 3.83 | 0.4000; 3.92 |
 | power (row bench) | supply current uA, enabled; disabled (the reference alone), nA | 7.21; 400 | - | - |
 | ready (`make ready`) | t_ready after power-up / after re-enable, ms | 0 / 0 | 0 / 0 | no figure: both copies within 21 mV at 2 ms, then drifting to 56 / 143 mV by 0.5 s |
 | ready, 5 mismatch samples at tt | t_ready, ms; largest offset from the ideal output 2 ms after release | 0 in all 10 copies; 57 mV (band 62 mV) | - | - |
-| estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 614 / 4471 / 87 / 42 | 11741 / not within 30 s / 1367 / 0 | - |
-| cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 75.5 (the row's run) | 83.8 | 42.8 (one sample under 50) |
+| estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 615 / 4526 / 87 / 2.5 | 11789 / not within 30 s / 1368 / 0 | 0 / 33 / 1.5 / 2 |
+| cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 77.4 (the row's run) | 84.3 | 44.9 (one sample under 50) |
 
 ## Use
 

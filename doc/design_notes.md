@@ -94,7 +94,7 @@ schematic-level ngspice runs unless a note says otherwise.
    coupled to vdd by a 0.2 pF MIM so that it follows a fast ramp (settle_hold: t_hold 1.76 / 2.75
    / 1.11 ms at tt / ss_cold / ff_hot; static current after the hold 0.6 pA / 0.08 pA / 11 pA).
 
-## Found and still open (listed in signoff/pending)
+## The release of the hold, in the channel
 
 23. **A relaxation oscillation after power-up at ff_hot** (ready at ff_hot: rail to rail for the
    whole 0.5 s). Cause, from a 1 us run of the release: with the core disabled, vbp at vdd turns
@@ -107,9 +107,9 @@ schematic-level ngspice runs unless a note says otherwise.
    cause: sbp_ota holds n1 at vss while en is low (Mcl, with an en inverter; the OTA gained an en
    port), and S2 ties xn to vref, like S1 ties xp, so that the two inputs leave the hold at one
    potential. The same run then releases cleanly (out within 30 mV of vref 0.1 ms after).
-   The large-signal hazard itself remains: whenever out is driven far from xn at ff_hot (an
-   electrode step, a saturating artefact), PR- conducts strongly; estep is run at tt and ss_cold
-   only so far (signoff/pending: ff_hot_large_signal).
+   The large-signal path itself remains (PR- conducts hard whenever out is driven far from xn),
+   but +-300 mV electrode steps at ff_hot recover in 0 to 33 ms with no oscillation (estep at
+   ff_hot, four cases).
 24. **Offsets after the release, and a bench that misread them.** The first ready bench (one
    copy, 0.25 ms maximum step, 20 s disabled) showed 160 to 270 mV after power-up in two of five
    samples at tt, and a relaxation oscillation at ff_hot. Two causes in the bench. The release of
@@ -121,8 +121,16 @@ schematic-level ngspice runs unless a note says otherwise.
    left up to 100 mV of output offset that the bench counted as the channel's. Fix: trtol = 1
    and a 10 us step, a disabled copy that starts from its operating point, and the output
    referred to the input at the release (`settle.py --vin-ref`).
+## Still open (listed in signoff/pending)
+
 25. **CMRR at ff_hot and 1.35 V over mismatch.** The row's samples run at tt; `make cmrr-corners`
-   runs 20 at ss_cold (worst 83.8 dB) and at ff_hot (worst 42.8 dB, one sample under 50 dB, with
-   its common-mode gain at -3.4 dB). The headroom run shows the input pair 50 mV from the edge of
+   runs 20 at ss_cold (worst 84.3 dB) and at ff_hot (worst 44.9 dB, one sample under 50 dB, with
+   its common-mode gain at -5.4 dB). The headroom run shows the input pair 50 mV from the edge of
    saturation at ff and 1.35 V: a mismatch sample pushes it out. To look at: the mirror's Vgs
    (wider M3/M4) or the pair's.
+26. **Slow drift after the release at ff_hot.** ready at ff_hot: both copies are within 21 mV of
+   the ideal output 2 ms after the release, then drift to 56 mV (power-up) and 143 mV
+   (re-enable) by 0.5 s, while the quiescent point (tran at ff_hot) sits 8 mV from vref. A
+   candidate, not verified: the junction leakage into xp and xn (about 50 fA at ff_hot) against
+   the pseudo-resistors' 1 Tohm sets their DC, which xp reaches only with R Ctot, about 50 s,
+   while out follows xn's side with R Cf, 0.5 s.
