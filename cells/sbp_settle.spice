@@ -19,7 +19,8 @@
 * (7.6 pF MIM); inv1 (threshold ~0.45 vdd) ends the hold at Ct Vth / I ~1.8 ms at tt. Then the
 * reference branch opens (Mon2), the stack's gate floats to vdd, and nothing conducts after the
 * hold: Mfb pulls tc on to vdd. I ~ (vdd - Vsg)/Rtr and the threshold ~ vdd track, so t_hold
-* moves mostly with the poly resistor's corner (+-14%), the MIM's and the temperature. en low resets tc (Mrs) and opens the reference.
+* moves mostly with the poly resistor's corner (+-14%), the MIM's and the temperature. en low
+* resets tc (Mrs) and opens the reference.
 * (An RC timer on poly alone needs ~0.5 Gohm for a ms on 5 pF: a first cut with 0.5 Mohm gave a
 * 2.5 us hold, and a pull-up fed back from d1 ended the hold during the supply ramp;
 * doc/design_notes.md.)
@@ -52,7 +53,7 @@ XMon1 ron en ro2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd
 XMon2 ro2 hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 * Timer source: 16 lvt PMOS W=1 L=20 in series on vt: one W=1 L=320 device, W/L 1/107 of a unit,
 * so ~1/430 of Mref's 4 units (~2.3 nA at tt); W=1 keeps the ratio within ~1.3% over the corners
-* (W=0.42 drifts by 18%, simulated).
+* (W=0.42 drifted by 18% in a first cut's timer, simulated).
 XMt1 t1 vt vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2 t2 vt t1 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3 t3 vt t2 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

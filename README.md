@@ -92,6 +92,30 @@ release (doc/design_notes.md, note 24).
 | estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 615 / 4526 / 87 / 2.5 | 11789 / not within 30 s / 1368 / 0 | 0 / 33 / 1.5 / 2 |
 | cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 77.4 (the row's run) | 84.3 | 44.9 (one sample under 50) |
 
+## Where the design departs from the plan
+
+Each is in `doc/design_review.rst` with its reason and the run that covers it:
+
+- The reference divider is res_high_po, not res_xhigh_po, whose ngspice model makes no noise.
+- The reference is never gated by en (0.4 uA while disabled), so that the held nodes cannot drift.
+- sbp_settle holds xp, xn and out at vref with the core off (it drives the core's enable), and
+  enables the core after t_hold: the held switches never meet a biased OTA (the second review's
+  case 1), and no follower loop forms (the one the review suggested oscillated). After the
+  release out sits at vref plus the OTA's offset times the noise gain (101), which the
+  pseudo-resistors remove at the HP time constant: up to 57 mV in ten mismatch copies at tt.
+- sbp_core has a vbp port (the start-up bench reads the bias current there); sbp_ota has an en
+  port (it holds M6's gate low while disabled).
+- The OTA runs a 5 uA tail and a 0.5 uA second stage (plan: 4 and 2 uA): the geometric program's
+  optimum for the plan's noise split.
+
+## Open
+
+`signoff/pending` lists, with a reason each: the model_flp row (the real-number model is not
+written), the drawn and extracted core, the model, the three planted faults, the crossings runs,
+the datasheet, the missed stretch row (nef), CMRR under 50 dB in one of 20 mismatch samples at
+ff_hot and 1.35 V (an extra run beyond the row's), and a slow output drift after the release at
+ff_hot (ready).
+
 ## Use
 
 Two commands, from a clone, on a machine of the kind this project runs on (sky130A under
