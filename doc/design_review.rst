@@ -110,7 +110,8 @@ Second review
        the three switches open, then the bias starts with xp = xn = vref and the channel's own
        loop (90 degrees) takes over. The reference is no longer gated by en, so the held nodes
        cannot drift while disabled. Left: out starts at vref plus the offset times the noise gain.
-     - ``benches/blocks/settle_hold.sp`` (t_hold, release step, out - vref after release);
+     - The project's rows ``hold_release`` (every corner) and ``hold_release_mismatch`` (20
+       samples): out - vref 0.5 ms after the release within 100 mV (settle_hold; worst 96.5 mV);
        ``make ready`` at every corner and over five mismatch samples at tt; what is still open
        stands in signoff/pending (ready_mismatch, ready_ff_hot_drift).
 

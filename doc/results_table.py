@@ -2,8 +2,9 @@
 """Types out the results table of README.md from a `signoff run` folder.
 
 Reads the run's spec/values.csv (every figure, where it was taken, and from which netlist) and
-spec/table.md (signoff's own status of each row), and the limits from
-signoff/skybiopot.limits.toml, and rewrites the part of README.md between the markers
+spec/table.md (signoff's own status of each row), and the rows from
+signoff/skybiopot.limits.toml (the specification's) and signoff/skybiopot.toml (the project's
+own, marked so), and rewrites the part of README.md between the markers
 <!-- results:begin --> and <!-- results:end -->. It judges nothing itself: the status column is
 signoff's. Usage: python3 doc/results_table.py [RUN_FOLDER] (default build/signoff/skybiopot).
 """
@@ -23,6 +24,8 @@ def fmt(v):
 
 def table(run):
     limits = tomllib.loads((ROOT / "signoff/skybiopot.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/skybiopot.toml").read_text()).get("spec", [])
+    rows = limits["spec"] + [dict(r, own=True) for r in own]
     values = {}
     with open(run / "spec/values.csv") as f:
         for r in csv.DictReader(f):
@@ -34,7 +37,7 @@ def table(run):
         status[cells[0]] = cells[-1]
     out = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Status (signoff) |",
            "|---|---|---|---|---|---|---|"]
-    for spec in limits["spec"]:
+    for spec in rows:
         lim = []
         if "min" in spec:
             lim.append(f">= {spec['min']:g}")
@@ -54,7 +57,7 @@ def table(run):
                     cols.append(f"{fmt(lo)} to {fmt(hi)} ({n} samples{', ' + note if note else ''})")
                 else:
                     cols.append(fmt(vals[0][0]) + (f" ({note})" if note else ""))
-        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "") + (" (project's own)" if spec.get("own") else "")
         out.append(f"| {name} | {' '.join(lim)} | {spec.get('unit', '')} | "
                    + " | ".join(cols) + f" | {status.get(spec['about'], 'not in the run')} |")
     return "\n".join(out)

@@ -45,7 +45,9 @@ Every row of the specification (`signoff/skybiopot.limits.toml`, an equal copy o
 limits), from the run `signoff run signoff/skybiopot.toml` of this tree on 2026-12-25
 (build/signoff/skybiopot/spec/table.md and values.csv): schematic netlists, with junction areas
 and estimated wire loads, every corner; the mismatch rows (cmrr, thd) with 20 fixed-seed samples
-where signoff runs them (cmrr at tt and 1.35 V, thd at ss_cold). The table is typed out from that
+where signoff runs them (cmrr at tt and 1.35 V, thd at ss_cold). Two rows are the project's own
+(in signoff/skybiopot.toml): the second review's case 1, kept as a gate on the settle switches'
+release, nominal at every corner and over 20 mismatch samples. The table is typed out from that
 run by `doc/results_table.py` (`make readme-table`); the status is signoff's. CI reruns the
 same command on every landing.
 
@@ -65,6 +67,8 @@ same command on every landing.
 | startup | <= 1 | ms | 0.002466 | 0.003671 | 0.001634 | met on the schematic |
 | model_flp | <= 15 | % | - | - | - | not measured |
 | nef (stretch) | <= 5 |  | 7.521 | - | - | missed on the schematic (stretch) |
+| hold_release (project's own) | >= -100 <= 100 | mV | 3.493 | 1.549 | 7.669 | met on the schematic |
+| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -52.32 to 96.52 (20 samples) | - | - | met on the schematic |
 <!-- results:end -->
 
 Figures of runs that are not rows, or of row benches beyond their row: schematic netlists,
