@@ -63,7 +63,7 @@ estep: cells/sbp_channel.spice
 	  signoff sim $(CONFIG) estep --corner $$c --samples 0 --at $$s --out build/signoff/estep.$$c.$$s || true; done; done
 
 # Review finding 5 and the second review's case 1: t_ready_ms at every corner, and over
-# mismatch samples at ss_cold.
+# five mismatch samples at tt.
 ready: cells/sbp_channel.spice
 	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) ready --corner $$c --samples 0 --out build/signoff/ready.$$c || true; done
 	signoff sim $(CONFIG) ready --corner tt --samples 5 --out build/signoff/ready.tt_mismatch || true

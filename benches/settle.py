@@ -11,7 +11,8 @@ sample, out - vref stays within
 of its ideal value: out within 50 mV of vref (offset_mv) and the tone's gain within 0.5 dB of
 G = 100 (40 dB). With `--vin-ref T`, the ideal value is G * (vin - vin(T)): a channel whose
 inputs were held and released at T (the settle switches) takes the input at T as its zero, so
-its output is referred to that instant; T may be @FILE. It prints `NAME_ms = (last time outside the band) - t0` in milliseconds,
+its output is referred to that instant; T may be @FILE. The gain term of the band stays that of
+the tone's own peak. It prints `NAME_ms = (last time outside the band) - t0` in milliseconds,
 0 if never outside. A record that ends outside the band (within its last settle window) has
 not settled: no figure, exit 1. Usage:
     settle.py FILE --t0 SECONDS [--until SECONDS] [--name t_ready] [--gain 100]
@@ -73,13 +74,13 @@ def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.1, until=None, vin
     it (the last `window` seconds before `until` must be inside)."""
     if until is not None:
         rows = [r for r in rows if r[0] <= until]
-    if vin_ref is not None and rows:
-        v0 = vin_at(rows, vin_ref)
-        rows = [(t, x, v - v0) for t, x, v in rows]
     if not rows or rows[-1][0] - t0 < 2 * window:
         raise RecordError(f"the record ends under two windows after t0 = {t0:g} s")
+    peak = max(abs(r[2]) for r in rows if r[0] >= t0)
+    if vin_ref is not None:
+        v0 = vin_at(rows, vin_ref)
+        rows = [(t, x, v - v0) for t, x, v in rows]
     after = [r for r in rows if r[0] >= t0]
-    peak = max(abs(r[2]) for r in after)
     tol = offset_mv * 1e-3 + GAIN_TOL * gain * peak
     last_out = None
     for t, x, v in after:

@@ -129,3 +129,15 @@ def test_vin_ref_takes_the_input_at_release_as_zero():
 def test_vin_ref_outside_record_fails():
     with pytest.raises(settle.RecordError):
         settle.ready_time(rows(), 0.2, vin_ref=5.0)
+
+
+def test_vin_ref_keeps_the_tones_own_gain_band():
+    # Referred to a release at the tone's negative peak, the shifted input reaches 2 mV; the
+    # band's gain term must still be 0.5 dB of the 1 mV tone: an offset of 58 mV (inside a band
+    # widened to 2 mV, outside the right one of 55.9 mV) is not ready.
+    trel = 0.2375
+    v0 = 1e-3 * math.sin(2 * math.pi * 20 * trel)
+    r = [(t, 100 * (v - v0) + 0.058, v) for t, x, v in rows(t_end=1.0)]
+    assert settle.ready_time(r, 0.2, vin_ref=trel) is None
+    r = [(t, 100 * (v - v0) + 0.054, v) for t, x, v in rows(t_end=1.0)]
+    assert settle.ready_time(r, 0.2, vin_ref=trel) == 0.0

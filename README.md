@@ -92,7 +92,7 @@ release (doc/design_notes.md, note 24).
 | vref_op (`make blocks`) | vref / vdd; vref noise 0.5 Hz-1 kHz uVrms | 0.4000; 3.85 | 0.4000; 3.83 | 0.4000; 3.92 |
 | power (row bench) | supply current uA, enabled; disabled (the reference alone), nA | 7.21; 400 | - | - |
 | ready (`make ready`) | t_ready after power-up / after re-enable, ms | 0 / 0 | 0 / 0 | no figure: both copies within 21 mV at 2 ms, then drifting to 56 / 143 mV by 0.5 s |
-| ready, 5 mismatch samples at tt | t_ready, ms; largest offset from the ideal output 2 ms after release | 0 in all 10 copies; 57 mV (band 62 mV) | - | - |
+| ready, 5 mismatch samples at tt | t_ready, ms; largest offset from the ideal output 2 ms after release | 0 in 9 of 10 copies; the tenth (sample 2, re-enable) stays 56 to 57 mV off, just outside its 55.9 mV band, for the whole 0.5 s: no figure | - | - |
 | estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 615 / 4526 / 87 / 2.5 | 11789 / not within 30 s / 1368 / 0 | 0 / 33 / 1.5 / 2 |
 | cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 77.4 (the row's run) | 84.3 | 44.9 (one sample under 50) |
 
@@ -106,7 +106,8 @@ Each is in `doc/design_review.rst` with its reason and the run that covers it:
   enables the core after t_hold: the held switches never meet a biased OTA (the second review's
   case 1), and no follower loop forms (the one the review suggested oscillated). After the
   release out sits at vref plus the OTA's offset times the noise gain (101), which the
-  pseudo-resistors remove at the HP time constant: up to 57 mV in ten mismatch copies at tt.
+  pseudo-resistors remove at the HP time constant: up to 57 mV in ten mismatch copies at tt,
+  one of them just outside the ready band.
 - sbp_core has a vbp port (the start-up bench reads the bias current there); sbp_ota has an en
   port (it holds M6's gate low while disabled).
 - The OTA runs a 5 uA tail and a 0.5 uA second stage (plan: 4 and 2 uA): the geometric program's
@@ -117,8 +118,8 @@ Each is in `doc/design_review.rst` with its reason and the run that covers it:
 `signoff/pending` lists, with a reason each: the model_flp row (the real-number model is not
 written), the drawn and extracted core, the model, the three planted faults, the crossings runs,
 the datasheet, the missed stretch row (nef), CMRR under 50 dB in one of 20 mismatch samples at
-ff_hot and 1.35 V (an extra run beyond the row's), and a slow output drift after the release at
-ff_hot (ready).
+ff_hot and 1.35 V (an extra run beyond the row's), a slow output drift after the release at
+ff_hot (ready), and one mismatch copy at tt that stays 56 mV off after the release (ready).
 
 ## Use
 

@@ -120,7 +120,10 @@ schematic-level ngspice runs unless a note says otherwise.
    held inputs take the electrodes' value at the release as their zero, so the 1 mV test tone
    left up to 100 mV of output offset that the bench counted as the channel's. Fix: trtol = 1
    and a 10 us step, a disabled copy that starts from its operating point, and the output
-   referred to the input at the release (`settle.py --vin-ref`).
+   referred to the input at the release (`settle.py --vin-ref`). A slip in that last fix: the
+   band's gain term was first taken from the shifted input (up to 2 mV), which widened the band
+   to 62 mV; taken again from the tone's own 1 mV, one copy of ten (sample 2, re-enable, 56 mV)
+   is outside it (signoff/pending: ready_mismatch).
 ## Still open (listed in signoff/pending)
 
 25. **CMRR at ff_hot and 1.35 V over mismatch.** The row's samples run at tt; `make cmrr-corners`
