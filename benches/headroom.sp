@@ -68,5 +68,9 @@ echo "cm_lo_v = $&cm_lo_v"
 echo "cm_hi_v = $&cm_hi_v"
 echo "vref_v = $&vref_v"
 echo "stack_room_v = $&stack_room_v"
+let xp_vref_mv = 1000*(v(xch.xp) - v(vref))
+let xn_vref_mv = 1000*(v(xch.xn) - v(vref))
+echo "xp_vref_mv = $&xp_vref_mv"
+echo "xn_vref_mv = $&xn_vref_mv"
 .endc
 .end

@@ -1,43 +1,20 @@
-* sbp_settle: settle switches and start-up sequencing of skybiopot (architecture section 7, revised
-* after the second review's case 1 and the ready bench; doc/design_review.rst). Hand-written.
-* Ports: xp, xn (the OTA's inputs, ~51 pF each: Cin 50 pF + Cf 0.5 pF), out (the OTA output), vref,
-* en (the channel's enable, a level: vdd = on), enc (out: the core's enable), vdd, vss.
-*
-* While en is low, and for t_hold after en rises or after the supply comes up with en high:
-*   S1 (xp-vref), S2 (xn-vref) and S3 (out-vref) are on, and enc is low: the core (bias and OTA) is
-*   off, so no offset current can flow into vref through the closed switches (second review,
-*   case 1) and no follower loop is formed (with the OTA biased and xn tied to out, the OTA is a
-*   unity follower loaded by xn's 51 pF, with 2.5 to 20 degrees of phase margin: it oscillated,
-*   doc/design_notes.md). Cf- and Cf+ hold no charge; vref is never disabled (sbp_vref).
-* At t_hold: the three switches open, then enc rises (one gate delay later) and the bias starts in
-* a few us: the OTA wakes with xp = xn = vref and closes the channel's own loop (beta = 1/102,
-* 90 degrees of margin). out then sits at vref + (Cin + Cf)/Cf Vos, the OTA's offset times the
-* noise gain, which the pseudo-resistors remove with the high-pass time constant.
-* t_hold: a current timer that needs no bias (the bias is off while holding): a reference branch,
-* Mref (4 lvt PMOS units, diode) on Rtr (res_high_po, 0.85 Mohm) to vss, carries ~1 uA while
-* timing only; a stack of 16 lvt PMOS W=1 L=20 on its gate copies ~1/430 of it (~2.3 nA) into Ct
-* (7.6 pF MIM); inv1 (threshold ~0.45 vdd) ends the hold at Ct Vth / I ~1.8 ms at tt. Then the
-* reference branch opens (Mon2), the stack's gate floats to vdd, and nothing conducts after the
-* hold: Mfb pulls tc on to vdd. I ~ (vdd - Vsg)/Rtr and the threshold ~ vdd track, so t_hold
-* moves mostly with the poly resistor's corner (+-14%), the MIM's and the temperature. en low
-* resets tc (Mrs) and opens the reference.
-* (An RC timer on poly alone needs ~0.5 Gohm for a ms on 5 pF: a first cut with 0.5 Mohm gave a
-* 2.5 us hold, and a pull-up fed back from d1 ended the hold during the supply ramp;
-* doc/design_notes.md.)
+* sbp_settle: settle switches and power-up sequencing of the skybiopot channel
 .subckt sbp_settle xp xn out vref en enc vdd vss
-* --- switches: gate = hold (vdd while holding, vss after) ---
-* S1: xp to vref. nfet_01v8 (regular Vt, low off leakage) W=0.84 as 2 fingers of 0.42 with xp on the
-* shared middle drain (the least junction on the high-impedance node); L=4 keeps the channel charge
-* (~9 fC, ~0.1 mV on 51 pF at release) and the off leakage small. Ron ~0.1 to 0.2 Mohm: 51 pF settles
-* in ~10 us, far inside t_hold.
-XS1 xp hold vref vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-* S2: xn to vref, the same device as S1, so that their leakage and release charge match on xp and xn.
-* To vref, not to out: xp and xn then leave the hold at the same potential however vref and out
-* move during the release (with S2 on out, xn left 45 mV below xp at ff_hot and the channel went
-* into a relaxation through PR-; doc/design_notes.md).
-XS2 xn hold vref vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-* S3: out to vref; out has no high-impedance role (the OTA drives it), so one finger.
-XS3 out hold vref vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switches: gate = hold (vdd while holding, vss after)
+* S1, S2, S3 sit in one isolated pwell (deep nwell on vdd) whose body is vref, so that the n+ drains
+* on xp and xn are at zero bias: a body on vss leaked ~50 fA per drain at ff_hot into the
+* pseudo-resistors' Tohm and set the OTA's inputs 64 to 84 mV below vref.
+* S1: xp to vref. W 2 x 0.42 with xp on the shared middle drain: least junction on xp
+* L 4: channel charge ~9 fC (~0.1 mV on 51 pF at release), low off leakage; Ron 0.1 to 0.2 Mohm
+XS1 xp hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* S2: xn to vref, a copy of S1: equal leakage and release charge on xp and xn
+XS2 xn hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* S3: out to vref, one finger (out is driven)
+XS3 out hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* deep nwell 11 x 8 um on vdd: its diode to the substrate, absent from the MOS model
+Xddn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=88 perim=38
+* The pwell-to-deep-nwell diode (fA into vref, which the divider holds at <= 3.6 Mohm) is left out:
+* the kit's pw2dn model on vref made every operating point fail to converge (gmin 1e-21).
 * --- en inverter: minimum logic devices (en is a rail-to-rail level) ---
 XMi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi2 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
