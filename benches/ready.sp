@@ -1,30 +1,21 @@
 skybiopot ready: time from power-up and from re-enable to a working channel
-* Not a row: a recorded figure (review finding 5; second review, case 1). Two copies of the
-* channel share the electrodes (a 2 mVpp 20 Hz differential tone over the 300 mV offset, 10 kohm
-* each side per copy, 1 pF load each):
-*   up: its supply and en ramp together from 0 in 10 us (the op is taken with the supply off);
-*   en: its supply is on and it starts from its disabled operating point (en low), the state that
-*       any long disable ends in, since the reference is never gated and the settle switches hold
-*       xp, xn and out at vref while disabled; en rises at 10 ms in 10 us.
-* Both run 0.5 s with a 10 us maximum step and trtol = 1 (ngspice's default is 7): the release of
-* the settle switches and the core's start are us-scale events inside the run, and with the
-* default truncation-error tolerance a 2 to 250 us step jumped over them and gave offsets of
-* hundreds of mV, or a relaxation oscillation at ff_hot, that a 0.1 us run does not show
-* (doc/design_notes.md). trtol = 1 at 2, 5 or 20 us matched the 0.1 us run. The deck writes time, out - vref and the tone for each
-* copy, and the instant each copy's core was enabled (the settle switches' release);
-* benches/settle.py prints t_ready_up_ms and t_ready_en_ms: the time until out stays within 50 mV
-* of its ideal value and the gain within 0.5 dB of 40 dB. The ideal value is 100 (vin - vin at the
-* release): the held inputs take the electrodes' value at that instant as their zero, so a tone
-* at its peak then leaves out 100 mV off vref, removed only at the HP time constant; that is the
-* input's doing, not the channel's. No figure if a copy is not ready by 0.5 s.
-* Each copy is its own mismatch draw.
+* Two copies share the electrodes (10 kohm each side, 1 pF load each):
+*   up: supply and en ramp together from 0 in tramp (10 us, 10 ms, 50 ms by --at);
+*   en: supply on from its disabled operating point, en rises at 10 ms in 10 us.
+* The 2 mVpp 20 Hz tone starts at tone_t0, after both releases, so the held inputs take a zero
+* input as their reference. trtol = 1 and a 10 us step: the default tolerance stepped over the
+* us-scale release. benches/settle.py prints t_ready_up_ms (from the ramp's end) and t_ready_en_ms
+* (from en rising): out within 50 mV of 100 vin and the gain within 0.5 dB, for good.
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
 .param vcm = {0.4*vdd}
-Vep elecp 0 dc {vcm + 0.3} sin({vcm + 0.3} 0.5m 20 0 0 0)
-Ven2 elecn 0 dc {vcm} sin({vcm} 0.5m 20 0 0 180)
+.param tramp = 10u
+.param tone_t0 = {max(tramp, 10m) + 10m}
+.csparam trampc = {tramp}
+Vep elecp 0 dc {vcm + 0.3} sin({vcm + 0.3} 0.5m 20 {tone_t0} 0 0)
+Ven2 elecn 0 dc {vcm} sin({vcm} 0.5m 20 {tone_t0} 0 180)
 * up: supply and en ramp together
-Vddu vddu 0 pwl(0 0 10u {vdd})
+Vddu vddu 0 pwl(0 0 {tramp} {vdd})
 Rspu elecp inpu 10k
 Rsnu elecn innu 10k
 Xup inpu innu outu vrefu vddu vddu 0 sbp_channel
@@ -44,6 +35,8 @@ run
 meas tran trel_up when v(xup.enc)=0.5*v(vddu) rise=1
 meas tran trel_en when v(xen.enc)=0.5*v(vdde) rise=1
 echo "$&trel_up" > rel_up.txt
+let tr_end = trampc
+echo "$&tr_end" > ramp_up.txt
 echo "$&trel_en" > rel_en.txt
 linearize v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn)
 let xu = v(outu) - v(vrefu)

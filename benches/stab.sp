@@ -15,7 +15,7 @@ Vep elecp 0 dc {vcm + 0.3}
 Ven2 elecn 0 dc {vcm}
 Rsp elecp inp 10k
 Rsn elecn inn 10k
-Xcore xp xn oc vbp enc vdd 0 sbp_core
+Xcore xp xn oc vbp en enc vdd 0 sbp_core
 Xfe inp inn xp xn out vref enc en vdd 0 sbp_frontend
 vi oc out dc 0 ac 1
 ii 0 oc dc 0 ac 0

@@ -20,7 +20,7 @@ startup: bias start-up of the core (sbp_bias + sbp_ota) in three cases, to 90% o
 * a: 10 us ramp
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Vcma cma 0 pwl(0 0 10u {0.4*vdd})
-Xa cma outa outa vbpa vdda vdda 0 sbp_core
+Xa cma outa outa vbpa vdda vdda vdda 0 sbp_core
 Cla outa 0 1p
 XSa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 XPa ppa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -28,7 +28,7 @@ Epa ppa 0 vbpa 0 1
 * b: 10 ms ramp
 Vddb vddb 0 pwl(0 0 10m {vdd})
 Vcmb cmb 0 pwl(0 0 10m {0.4*vdd})
-Xb cmb outb outb vbpb vddb vddb 0 sbp_core
+Xb cmb outb outb vbpb vddb vddb vddb 0 sbp_core
 Clb outb 0 1p
 XSb vddb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 XPb ppb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -37,7 +37,7 @@ Epb ppb 0 vbpb 0 1
 Vddc vddc 0 {vdd}
 Venc enc 0 pwl(0 0 100u 0 100.1u {vdd})
 Vcmc cmc 0 {0.4*vdd}
-Xc cmc outc outc vbpc enc vddc 0 sbp_core
+Xc cmc outc outc vbpc enc enc vddc 0 sbp_core
 Clc outc 0 1p
 XSc vddc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 XPc ppc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

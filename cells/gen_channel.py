@@ -31,7 +31,7 @@ def netlist():
         "* there with its probe, using these same two cells.",
         "",
         ".subckt sbp_channel inp inn out vref en vdd vss",
-        "Xcore xp xn out vbp enc vdd vss sbp_core",
+        "Xcore xp xn out vbp en enc vdd vss sbp_core",
         "Xfe inp inn xp xn out vref enc en vdd vss sbp_frontend",
         "CWVBP vbp vss 5f  $ wire estimate: the bias line (a port of the core, unused here)",
         ".ends sbp_channel",

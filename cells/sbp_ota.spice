@@ -17,7 +17,7 @@ XM4 n1 nm vss vss sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=2
 * M6: 2 mirror fingers, W/L = I6/I1 = 0.5/2.5, so Vgs6 = Vgs3 (no systematic offset)
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=44 l=20 nf=2 ad=6.38 as=12.76 pd=44.77 ps=89.55
 * M7: 2 units (0.5 uA): slew I6/(1.1 Cc + Cout) >= 20 V/ms at ss_cold
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM7 out vbp s7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * Miller capacitor: 14 units of 25 x 25 um (17.7 pF): f_LP = beta GBW 3 to 5 kHz; top plate on nz
 XCc1 nz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -42,12 +42,18 @@ XM5r vgr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd
 XRd vgr vgr nr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XM6r nr nr vss vss sky130_fd_pr__nfet_01v8 w=22 l=20 nf=1 ad=6.38 as=6.38 pd=44.77 ps=44.77
 
-* disable clamp
-* Mcl holds n1 at vss while en is low, so that M6 cannot pull out down while the settle switches
-* hold it; L 1 keeps its off leakage into n1 at pA.
+* second-stage enable
+* en low turns the second stage off while the first stage and the bias may run: Mcl holds n1 at
+* vss (M6 off) and M7s opens M7, so out is not driven while the settle switches hold it; L 1 keeps
+* Mcl's off leakage into n1 at pA.
 XMei enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMen enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcl n1 enb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mcl2 holds nm with n1, so that at the release both pair drains rise by about Vgs3 and their
+* gate-drain charges on xp and xn cancel (with n1 alone, out sat 40 mV off after the release)
+XMcl2 nm enb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M7s cuts M7 while en is low (the first stage may run): ~10 kohm on, 5 mV at 0.5 uA
+XM7s s7 enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * wire estimates
 Cw_tail tail vss 5f  $ wire estimate
@@ -57,5 +63,6 @@ Cw_nz nz vss 5f      $ wire estimate
 Cw_vgr vgr vss 5f    $ wire estimate
 Cw_nr nr vss 5f      $ wire estimate
 Cw_enb enb vss 5f    $ wire estimate
+Cw_s7 s7 vss 5f     $ wire estimate
 Cb_out out vss 1.77p $ MIM bottom-plate estimate (10% of Cc on its bottom plate, out)
 .ends sbp_ota

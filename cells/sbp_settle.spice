@@ -21,32 +21,32 @@ XMi2 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=
 * --- current timer ---
 * Mref: reference diode, 4 lvt PMOS units (W=8 L=6, the bias unit's density at ~1 uA): its gate vt
 * is the timer stack's gate.
-XMref vt vt vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMref vt vt vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * Rtr: 2 x res_high_po w=0.35 l=425 (0.85 Mohm at tt): ~1 uA = (vdd - Vsg)/Rtr, only while timing.
-XRtr1 vt rr vss sky130_fd_pr__res_high_po w=0.35 l=425
-XRtr2 rr ron vss sky130_fd_pr__res_high_po w=0.35 l=425
+XRtr1 vt rr vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRtr2 rr ron vss sky130_fd_pr__res_high_po w=0.35 l=200
 * Mon1/Mon2: the reference conducts only while en and hold are both high (timing).
 XMon1 ron en ro2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMon2 ro2 hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 * Timer source: 16 lvt PMOS W=1 L=20 in series on vt: one W=1 L=320 device, W/L 1/107 of a unit,
 * so ~1/430 of Mref's 4 units (~2.3 nA at tt); W=1 keeps the ratio within ~1.3% over the corners
 * (W=0.42 drifted by 18% in a first cut's timer, simulated).
-XMt1 t1 vt vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt2 t2 vt t1 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt3 t3 vt t2 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt4 t4 vt t3 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt5 t5 vt t4 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt6 t6 vt t5 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt7 t7 vt t6 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt8 t8 vt t7 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt9 t9 vt t8 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt10 t10 vt t9 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt11 t11 vt t10 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt12 t12 vt t11 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt13 t13 vt t12 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt14 t14 vt t13 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt15 t15 vt t14 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt16 tc vt t15 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1 t1 vt vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2 t2 vt t1 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3 t3 vt t2 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt4 t4 vt t3 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt5 t5 vt t4 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt6 t6 vt t5 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt7 t7 vt t6 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt8 t8 vt t7 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt9 t9 vt t8 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt10 t10 vt t9 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt11 t11 vt t10 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt12 t12 vt t11 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt13 t13 vt t12 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt14 t14 vt t13 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt15 t15 vt t14 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt16 tc vt t15 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Ct: 6 MIM units of 25 x 25 um (1.27 pF each, 7.6 pF), top plate (c0) on tc, bottom plate on vss:
 * t_hold 1.8 ms at tt, 1.1 ms at ff_hot, 2.8 ms at ss_cold (the plan's 1 to 3 ms). With 4 units
 * it was 1.2 / 0.76 / 1.9 ms (settle_hold bench).
@@ -58,13 +58,23 @@ XCt5 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt6 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 * Mrs: resets tc to vss while en is low.
 XMrs tc enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* supply-rise reset: while vdd rises, Cr's displacement current into the diode Mgn is mirrored
+* x100 into Mdis, which holds tc at vss, so that the hold ends t_hold after the supply stops
+* rising, not part-way up a slow ramp (the held nodes would then lag vref by 0.4 of the rest of
+* the ramp). 2 pF x 100 = 200 pF: 6 nA at 30 V/s (1.5 V in 50 ms) against the timer's 3 nA at tt;
+* after a fast ramp the reset decays as C n phiT / t, about 5 ms at ss_cold.
+* Cr: 2 pF MIM (32 x 32 um), bottom plate on vdd
+XCr g vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XMgn g g vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mdis: small gate (21 um2) so that g's capacitance is mostly Cr
+XMdis tc g vss vss sky130_fd_pr__nfet_01v8 L=1 W=21 ad=6.09 as=6.09 pd=42.58 ps=42.58
 * inv1: the threshold; L=8 on both devices limits its crossing current while tc ramps slowly.
 XMa1 d1 tc vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa2 d1 tc vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Mfb: once d1 falls, pulls tc to vdd: without it tc stops at inv1's threshold when the reference
 * opens, and inv1 then draws 16 nA (tt) to 150 nA (ff_hot) for good (simulated). lvt so that it acts
 * at 1.35 V ss_cold; L=4 keeps its Vsg = 0 leakage into tc small against the timer current.
-XMfb tc d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfb tc d1 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Cd1: 0.2 pF MIM (10 x 10 um) from d1 to vdd: d1 follows a fast supply ramp, where inv1's L=8 PMOS
 * alone lags; a lagging d1 read as "done" for a few us and switched Mfb on (simulated).
 XCd1 d1 vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -106,4 +116,5 @@ Cw_d1 d1 vss 5f $ wire estimate
 Cw_dn dn vss 5f $ wire estimate
 Cw_nh nh vss 5f $ wire estimate
 Cw_enc enc vss 5f $ wire estimate
+Cw_g g vss 5f $ wire estimate
 .ends sbp_settle

@@ -26,7 +26,7 @@ Cfp xp vref 0.5p
 Cinn xn sn 50p
 Cfn xn out 0.5p
 Cout out 0 1.5p
-Xcore xp xn out vbp enc vdd 0 sbp_core
+Xcore xp xn out vbp en enc vdd 0 sbp_core
 Xs xp xn out vref en enc vdds 0 sbp_settle
 
 * on-resistance copy: en low (switches on), a 10 mV step on one side of S1
@@ -51,7 +51,7 @@ let ilk = -i(Vlxp)*1e15
 let ist = -i(Vdlk)*1e9
 set ilks = "$&ilk"
 set ists = "$&ist"
-tran 2u 5m 0 2u
+tran 2u 10m 0 2u
 meas tran ten when v(en)=0.5*v(vdd) rise=1
 meas tran tenc when v(enc)=0.5*v(vdd) rise=1
 meas tran ihold avg i(Vdds) from=0.2m to=1m

@@ -1,40 +1,41 @@
-vref_xhigh: the ngspice traps of res_xhigh_po, against res_high_po (why sbp_vref uses res_high_po)
-* One 750 kohm unit of each poly resistor, as sized for the divider (xhigh w 0.69 l 237.8, high w 0.35
-* l 753), each against an ideal resistor of its own simulated value on the same 1 pF.
+vref_xhigh: the ngspice traps of res_xhigh_po, against res_high_po
+* One unit of each poly resistor (xhigh w 0.35 l 678, 5.0 Mohm, sbp_vref's unit; high w 0.35 l 753,
+* 750 kohm, the res_high_po divider's unit before it), each against an ideal resistor of its own
+* simulated value on the same 1 pF.
 * Figures:
 *   xh_r_kohm, hp_r_kohm       the unit's resistance at the corner
 *   xh_noise_pct, hp_noise_pct the unit's noise power at 1 Hz as % of 4kTR (100 = noisy, 0 = silent)
 *   xh_tc_ppmk, hp_tc_ppmk     temperature coefficient, 0 to 70 C (kit body tc1: xhigh -2470, high
 *                              about +500 ppm/K; 0 = lost)
-*   xh_float_mv                operating point of the xhigh divider's middle with both switches off
-*                              (a false operating point would show hundreds of volts)
+*   xh_float_mv                operating point of a gated xhigh divider's middle with both switches
+*                              off (a false operating point would show hundreds of volts)
 * Any failed or implausible measure prints an error line and no figure.
 
 Vx x 0 0.3 ac 1
-XRx x ox 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
+XRx x ox 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
 Cx ox 0 1p
 XRh x oh 0 sky130_fd_pr__res_high_po w=0.35 l=753
 Ch oh 0 1p
 * ideal references, values set below to the units' simulated resistance
-Rix x oix 1meg
+Rix x oix 5meg
 Cix oix 0 1p
 Rih x oih 1meg
 Cih oih 0 1p
 * dc-only copies, to read each unit's current alone
 Vxd xd 0 0.3
-XRxd xd 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
+XRxd xd 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
 Vhd hd 0 0.3
 XRhd hd 0 0 sky130_fd_pr__res_high_po w=0.35 l=753
 
-* the first cut's floating divider: five xhigh units, top pfet and bottom nfet switches off
+* a gated divider of sbp_vref's five units, top pfet and bottom nfet switches off
 Vdd vdd 0 {vdd}
 XMP top vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN bot 0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5 top n4 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
-XR4 n4 n3 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
-XR3 n3 vx 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
-XR2 vx n1 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
-XR1 n1 bot 0 sky130_fd_pr__res_xhigh_po w=0.69 l=237.8
+XR5 top n4 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
+XR4 n4 n3 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
+XR3 n3 vx 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
+XR2 vx n1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
+XR1 n1 bot 0 sky130_fd_pr__res_xhigh_po w=0.35 l=678
 Cvx vx 0 11.8p
 
 .control
