@@ -6,16 +6,28 @@ PY := $(VENV)/bin/python
 # The benches of the specification's rows (signoff/skybiopot.limits.toml).
 ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
 
-.PHONY: all tt test pytest signoff venv sizing prsweep headroom estep ready cmrr-corners blocks readme-table clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/sbp_core.gds build/layout/sbp_ota.gds build/layout/sbp_bias.gds
+
+.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready cmrr-corners blocks crossings readme-table clean
 
 all: tt
 
 cells/sbp_channel.spice: cells/gen_channel.py
 	python3 cells/gen_channel.py
 
+# The drawn core: GDS of sbp_core, sbp_ota and sbp_bias from the Magic scripts (never committed),
+# one Magic run each: a second GDS written in one run lost the bias resistor's marker layer.
+$(LAYOUT_GDS) &: layout/sbp_core.tcl layout/sbp_ota.tcl layout/sbp_bias.tcl
+	rm -rf build/layout && mkdir -p build
+	for c in sbp_core sbp_ota sbp_bias; do $(MAGIC) layout/$$c.tcl >> build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }; done
+	for g in $(LAYOUT_GDS); do test -s $$g || { tail -20 build/layout.log; echo "layout: $$g not written"; exit 1; }; done
+
+layout: $(LAYOUT_GDS)
+
 # Every row's bench at the typical corner, no mismatch: the channel's sign-off at typical.
 # Only `signoff run` (make test) signs off.
-tt: cells/sbp_channel.spice
+tt: cells/sbp_channel.spice $(LAYOUT_GDS)
 	@for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 
 $(PY):
@@ -30,8 +42,9 @@ pytest: $(PY)
 
 # The whole sign-off; its last line is the verdict. SIGNOFF OPEN exits 0 and lists what is
 # pending; FAIL and ERROR exit non-zero.
-signoff: cells/sbp_channel.spice
+signoff: cells/sbp_channel.spice $(LAYOUT_GDS)
 	signoff run $(CONFIG)
+	signoff run signoff/sbp_core.toml
 
 test: pytest signoff
 
@@ -67,6 +80,15 @@ estep: cells/sbp_channel.spice
 ready: cells/sbp_channel.spice
 	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) ready --corner $$c --samples 0 --out build/signoff/ready.$$c || true; done
 	signoff sim $(CONFIG) ready --corner tt --samples 5 --out build/signoff/ready.tt_mismatch || true
+
+# Each block's shortest bench and the channel's short row benches at the crossings of the ranges
+# (benches/crossings.toml); a row's own supplies (at) replace the corner's. A failed run is
+# listed, and the rest still run.
+CROSSINGS := ff_hot_lv ss_hot ff_cold ff_cold_lv ss_rc_low ff_rc_high
+crossings: cells/sbp_channel.spice $(LAYOUT_GDS)
+	@for c in $(CROSSINGS); do for b in ota_ol bias_op pr_dc vref_op settle_hold ac noise stab startup tran headroom; do \
+	  o=""; [ $$b = headroom ] && o="--schematic"; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 $$o --out build/signoff/crossings/$$b.$$c || echo "crossings: $$b at $$c failed"; done; done
 
 # The README's results table, typed out from the last `signoff run` (doc/results_table.py).
 readme-table:

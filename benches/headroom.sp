@@ -1,9 +1,8 @@
-skybiopot headroom: operating point of every saturated device of the core at the corner
-* Not a row (design review, findings 1 and 3): from the quiescent point of the whole channel,
-* each saturated MOS of sbp_ota and sbp_bias prints |Vds| - |Vdsat| in mV; margin_mv is the
-* least of them, with the OTA's input common-mode window (cm_lo_v, cm_hi_v: the pair and the
-* tail saturated) against vref. The make target runs it at 1.35 V at each corner. Device
-* parameters need the schematic's names (signoff sim --schematic).
+skybiopot headroom: margin of every saturated device of the core in the channel's quiescent point
+* Each device's Vds comes from the channel's nodes; its Vdsat from a replica, a kit device of the
+* same size whose terminals B sources hold at the original's voltages (so the extracted core,
+* whose devices are renumbered, is read the same way). margin_mv is the least |Vds| - |Vdsat|;
+* cm_lo_v and cm_hi_v bound the input common mode that keeps the pair and the tail saturated.
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
 .param vcm = {0.4*vdd}
@@ -13,33 +12,74 @@ Vep elecp 0 dc {vcm + 0.3}
 Ven2 elecn 0 dc {vcm}
 Rsp elecp inp 10k
 Rsn elecn inn 10k
-Xch inp inn out vref en vdd 0 sbp_channel
+* the channel as its two halves, so that the core's inner nets are probed by its own instance
+Xcore xp xn out vbp en enc vdd 0 sbp_core
+Xfe inp inn xp xn out vref enc en vdd 0 sbp_frontend
 Cadc out 0 1p
+
+* replica nodes
+Br_tail r_tail 0 V = v(xcore.xota.tail)
+Br_n1 r_n1 0 V = v(xcore.xota.n1)
+Br_nm r_nm 0 V = v(xcore.xota.nm)
+Br_xp r_xp 0 V = v(xp)
+Br_xn r_xn 0 V = v(xn)
+Br_vbp r_vbp 0 V = v(vbp)
+Br_out r_out 0 V = v(out)
+Br_s7 r_s7 0 V = v(xcore.xota.s7)
+Br_vgr r_vgr 0 V = v(xcore.xota.vgr)
+Br_nx r_nx 0 V = v(xcore.xbias.nx)
+Br_bnr r_bnr 0 V = v(xcore.xbias.nr)
+* replicas
+Xr_ota_m1 r_n1 r_xp r_tail r_tail sky130_fd_pr__pfet_01v8_lvt w=2496 l=2 nf=128 ad=362 as=368 pd=2534 ps=2573
+Xr_ota_m2 r_nm r_xn r_tail r_tail sky130_fd_pr__pfet_01v8_lvt w=2496 l=2 nf=128 ad=362 as=368 pd=2534 ps=2573
+Xr_ota_m3 r_nm r_nm 0 0 sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=223.9 ps=268.7
+Xr_ota_m4 r_n1 r_nm 0 0 sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=223.9 ps=268.7
+Xr_ota_m5 r_tail r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+Xr_ota_m6 r_out r_n1 0 0 sky130_fd_pr__nfet_01v8 w=44 l=20 nf=2 ad=6.38 as=12.76 pd=44.77 ps=89.55
+Xr_ota_m7 r_out r_vbp r_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xr_ota_m5r r_vgr r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr_bias_m1 r_nx r_nx 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xr_bias_m2 r_vbp r_nx r_bnr 0 sky130_fd_pr__nfet_01v8 L=4 W=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+Xr_bias_m3 r_vbp r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xr_bias_m4 r_nx r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
 .control
 op
-let m_ota_m1 = 1000*(abs(@m.xch.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_ota_m1 = abs(v(xcore.xota.n1) - v(xcore.xota.tail))
+let m_ota_m1 = 1000*(vds_ota_m1 - abs(@m.xr_ota_m1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m1_mv = $&m_ota_m1"
-let m_ota_m2 = 1000*(abs(@m.xch.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_ota_m2 = abs(v(xcore.xota.nm) - v(xcore.xota.tail))
+let m_ota_m2 = 1000*(vds_ota_m2 - abs(@m.xr_ota_m2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m2_mv = $&m_ota_m2"
-let m_ota_m3 = 1000*(abs(@m.xch.xcore.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcore.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_ota_m3 = abs(v(xcore.xota.nm) - 0)
+let m_ota_m3 = 1000*(vds_ota_m3 - abs(@m.xr_ota_m3.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "m_ota_m3_mv = $&m_ota_m3"
-let m_ota_m4 = 1000*(abs(@m.xch.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcore.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_ota_m4 = abs(v(xcore.xota.n1) - 0)
+let m_ota_m4 = 1000*(vds_ota_m4 - abs(@m.xr_ota_m4.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "m_ota_m4_mv = $&m_ota_m4"
-let m_ota_m5 = 1000*(abs(@m.xch.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_ota_m5 = abs(v(xcore.xota.tail) - v(vdd))
+let m_ota_m5 = 1000*(vds_ota_m5 - abs(@m.xr_ota_m5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m5_mv = $&m_ota_m5"
-let m_ota_m6 = 1000*(abs(@m.xch.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_ota_m6 = abs(v(out) - 0)
+let m_ota_m6 = 1000*(vds_ota_m6 - abs(@m.xr_ota_m6.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "m_ota_m6_mv = $&m_ota_m6"
-let m_ota_m7 = 1000*(abs(@m.xch.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_ota_m7 = abs(v(out) - v(xcore.xota.s7))
+let m_ota_m7 = 1000*(vds_ota_m7 - abs(@m.xr_ota_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m7_mv = $&m_ota_m7"
-let m_ota_m5r = 1000*(abs(@m.xch.xcore.xota.xm5r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xota.xm5r.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_ota_m5r = abs(v(xcore.xota.vgr) - v(vdd))
+let m_ota_m5r = 1000*(vds_ota_m5r - abs(@m.xr_ota_m5r.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m5r_mv = $&m_ota_m5r"
-let m_bias_m1 = 1000*(abs(@m.xch.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_bias_m1 = abs(v(xcore.xbias.nx) - 0)
+let m_bias_m1 = 1000*(vds_bias_m1 - abs(@m.xr_bias_m1.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "m_bias_m1_mv = $&m_bias_m1"
-let m_bias_m2 = 1000*(abs(@m.xch.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_bias_m2 = abs(v(vbp) - v(xcore.xbias.nr))
+let m_bias_m2 = 1000*(vds_bias_m2 - abs(@m.xr_bias_m2.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "m_bias_m2_mv = $&m_bias_m2"
-let m_bias_m3 = 1000*(abs(@m.xch.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_bias_m3 = abs(v(vbp) - v(vdd))
+let m_bias_m3 = 1000*(vds_bias_m3 - abs(@m.xr_bias_m3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_bias_m3_mv = $&m_bias_m3"
-let m_bias_m4 = 1000*(abs(@m.xch.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xcore.xbias.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_bias_m4 = abs(v(xcore.xbias.nx) - v(vdd))
+let m_bias_m4 = 1000*(vds_bias_m4 - abs(@m.xr_bias_m4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_bias_m4_mv = $&m_bias_m4"
 let allm = vector(12)
 let allm[0] = m_ota_m1
@@ -55,21 +95,18 @@ let allm[9] = m_bias_m2
 let allm[10] = m_bias_m3
 let allm[11] = m_bias_m4
 let margin_mv = vecmin(allm)
-let vsg1 = v(xch.xcore.xota.tail) - v(xch.xp)
-let vdsat1 = abs(@m.xch.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vdsat5 = abs(@m.xch.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vsg1 = v(xcore.xota.tail) - v(xp)
+let vdsat1 = abs(@m.xr_ota_m1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vdsat5 = abs(@m.xr_ota_m5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let cm_hi_v = v(vdd) - vsg1 - vdsat5
-let cm_lo_v = v(xch.xcore.xota.nm) - vsg1 + vdsat1
-let vref_v = v(vref)
-let stack_top_v = v(xch.xcore.xota.vgr)
-let stack_room_v = v(vdd) - stack_top_v
+let cm_lo_v = v(xcore.xota.nm) - vsg1 + vdsat1
+let stack_room_v = v(vdd) - v(xcore.xota.vgr)
+let xp_vref_mv = 1000*(v(xp) - v(vref))
+let xn_vref_mv = 1000*(v(xn) - v(vref))
 echo "margin_mv = $&margin_mv"
 echo "cm_lo_v = $&cm_lo_v"
 echo "cm_hi_v = $&cm_hi_v"
-echo "vref_v = $&vref_v"
 echo "stack_room_v = $&stack_room_v"
-let xp_vref_mv = 1000*(v(xch.xp) - v(vref))
-let xn_vref_mv = 1000*(v(xch.xn) - v(vref))
 echo "xp_vref_mv = $&xp_vref_mv"
 echo "xn_vref_mv = $&xn_vref_mv"
 .endc

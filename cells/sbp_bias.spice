@@ -1,18 +1,8 @@
-* sbp_bias: the bias generator of skybiopot (architecture section 4). Hand-written.
-* Beta multiplier in weak inversion on res_high_po: M1 (1x) and M2 (K = 8x) share the gate net nx,
-* M2's source carries Rs, the PMOS mirror M3 (diode, on vbp) / M4 forces equal branch currents, so
-* I * Rs = n phiT ln(K): I = 0.50 uA per branch at tt (n = 1.33, fitted within 1.5% over the corners
-* by benches/blocks/bias_op.sp). vbp is the gate line of every pfet_01v8_lvt W=2 L=6 unit (0.25 uA).
-* Start-up: Ms (a weak copy of the vbp mirror) pulls sa up only once the loop carries current;
-* while sa is low, Mst injects current from vdd into the NMOS diode M1. sa starts at 0 after a
-* supply ramp (discharged) and is reset to vss while en is low; Cs keeps sa low for a few us, so a
-* displacement current on vbp during a fast ramp cannot switch the start-up off before the loop runs.
-* Once running, sa sits at vdd (Ms in triode against Mr's leakage): Mst has Vsg = 0 and is off.
-* Enable low: vbp to vdd (Mpu), nx to vss (Mpd), sa to vss and Mst cut from vdd (Me): every branch
-* off, only leakage is drawn.
-* Ports: vbp (bias line, out), en (level, vdd = on), vdd, vss.
+* sbp_bias: beta-multiplier bias in weak inversion on res_high_po, with start-up and enable
+* I Rs = n phiT ln(8): 0.50 uA per branch at tt. vbp is the gate line of every pfet_01v8_lvt
+* W 2 L 6 unit (0.25 uA). en low: vbp to vdd, nx to vss, start-up held off.
 .subckt sbp_bias vbp en vdd vss
-* --- loop ---
+* loop
 * M1: NMOS diode, 4 fingers of W=4 L=4 (the NMOS unit): IC ~0.3 (gm/ID 23 /V) at 0.5 uA, weak inversion;
 * L=4 and 64 um2 keep the M1/M2 Vth mismatch (~0.6 mV) small against I*Rs = 70 mV.
 XM1 nx nx vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -28,7 +18,7 @@ XR1 nr r1 vss sky130_fd_pr__res_high_po w=0.69 l=74
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=74
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=74
 XR4 r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=74
-* --- enable ---
+* enable
 * Mi1/Mi2: inverter en -> enb, minimum logic devices (en is a rail-to-rail level, no static current).
 XMi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi2 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,7 +26,7 @@ XMi2 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=
 XMpu vbp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Mpd: en low pulls the NMOS gate net nx to vss; its leakage when on is < 1e-4 of the 0.5 uA branch.
 XMpd nx enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- start-up ---
+* start-up
 * Ms: weak copy of the vbp mirror (W/L 0.021 against M3's 0.67: ~16 nA when running), pulls sa to vdd.
 XMs sa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Mr: resets sa to vss while en is low; its off leakage (pA) is all that Ms supplies when running.
@@ -49,13 +39,4 @@ XMst nx sa sx vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=
 * Cs: 0.2 pF MIM (10 x 10 um, c1 = metal3 bottom plate on vss, so its plate parasitic is shorted):
 * with Ms's ~16 nA, sa needs ~10 us to switch Mst off, longer than nx takes to charge.
 XCs sa vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* --- wire estimates ---
-C1 nx vss 5f $ wire estimate
-C2 nr vss 5f $ wire estimate
-C3 r1 vss 5f $ wire estimate
-C4 r2 vss 5f $ wire estimate
-C5 r3 vss 5f $ wire estimate
-C6 enb vss 5f $ wire estimate
-C7 sa vss 5f $ wire estimate
-C8 sx vss 5f $ wire estimate
 .ends sbp_bias

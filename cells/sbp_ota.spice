@@ -52,17 +52,8 @@ XMcl n1 enb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.
 * Mcl2 holds nm with n1, so that at the release both pair drains rise by about Vgs3 and their
 * gate-drain charges on xp and xn cancel (with n1 alone, out sat 40 mV off after the release)
 XMcl2 nm enb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* M7s cuts M7 while en is low (the first stage may run): ~10 kohm on, 5 mV at 0.5 uA
-XM7s s7 enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+* M7s cuts M7 while en is low (the first stage may run); W 8 keeps its Ron (2 kohm) from
+* degrading M7 (at W 0.84 the channel's CMRR fell from 82 to 54 dB at ff and 1.35 V)
+XM7s s7 enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* wire estimates
-Cw_tail tail vss 5f  $ wire estimate
-Cw_nm nm vss 5f      $ wire estimate
-Cw_n1 n1 vss 5f      $ wire estimate
-Cw_nz nz vss 5f      $ wire estimate
-Cw_vgr vgr vss 5f    $ wire estimate
-Cw_nr nr vss 5f      $ wire estimate
-Cw_enb enb vss 5f    $ wire estimate
-Cw_s7 s7 vss 5f     $ wire estimate
-Cb_out out vss 1.77p $ MIM bottom-plate estimate (10% of Cc on its bottom plate, out)
 .ends sbp_ota

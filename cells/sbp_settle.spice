@@ -15,22 +15,22 @@ XS3 out hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd
 Xddn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=88 perim=38
 * The pwell-to-deep-nwell diode (fA into vref, which the divider holds at <= 3.6 Mohm) is left out:
 * the kit's pw2dn model on vref made every operating point fail to converge (gmin 1e-21).
-* --- en inverter: minimum logic devices (en is a rail-to-rail level) ---
+* en inverter, minimum logic devices
 XMi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi2 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- current timer ---
-* Mref: reference diode, 4 lvt PMOS units (W=8 L=6, the bias unit's density at ~1 uA): its gate vt
-* is the timer stack's gate.
+* current timer
+* The bias is off during the hold, so the timer has its own reference. Regular-Vt devices: the
+* reference cannot run below about 0.8 V, so the timer does not end the hold on a low supply.
+* Mref: reference diode, 4 fingers W 2 L 6; its gate vt feeds the timer stack
 XMref vt vt vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* Rtr: 2 x res_high_po w=0.35 l=425 (0.85 Mohm at tt): ~1 uA = (vdd - Vsg)/Rtr, only while timing.
+* Rtr: 2 x res_high_po w 0.35 l 200 (0.4 Mohm): (vdd - Vsg)/Rtr = 0.6 to 2.9 uA, only while timing
 XRtr1 vt rr vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRtr2 rr ron vss sky130_fd_pr__res_high_po w=0.35 l=200
 * Mon1/Mon2: the reference conducts only while en and hold are both high (timing).
 XMon1 ron en ro2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMon2 ro2 hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-* Timer source: 16 lvt PMOS W=1 L=20 in series on vt: one W=1 L=320 device, W/L 1/107 of a unit,
-* so ~1/430 of Mref's 4 units (~2.3 nA at tt); W=1 keeps the ratio within ~1.3% over the corners
-* (W=0.42 drifted by 18% in a first cut's timer, simulated).
+* timer source: 16 x W 1 L 20 in series, one W 1 L 320 device: 1/430 of Mref (1.4 to 7 nA); W 1
+* keeps the ratio within ~1.3% over the corners (W 0.42 drifted by 18%)
 XMt1 t1 vt vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2 t2 vt t1 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3 t3 vt t2 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,15 +48,14 @@ XMt14 t14 vt t13 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps
 XMt15 t15 vt t14 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt16 tc vt t15 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Ct: 6 MIM units of 25 x 25 um (1.27 pF each, 7.6 pF), top plate (c0) on tc, bottom plate on vss:
-* t_hold 1.8 ms at tt, 1.1 ms at ff_hot, 2.8 ms at ss_cold (the plan's 1 to 3 ms). With 4 units
-* it was 1.2 / 0.76 / 1.9 ms (settle_hold bench).
+* t_hold 1.75 / 2.57 / 1.18 ms at tt / ss_cold / ff_hot at 1.35 V, 0.84 to 1.51 ms at 1.8 V
 XCt1 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt2 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt3 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt4 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt5 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt6 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-* Mrs: resets tc to vss while en is low.
+* Mrs: resets tc to vss while en is low
 XMrs tc enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * supply-rise reset: while vdd rises, Cr's displacement current into the diode Mgn is mirrored
 * x100 into Mdis, which holds tc at vss, so that the hold ends t_hold after the supply stops
@@ -72,24 +71,24 @@ XMdis tc g vss vss sky130_fd_pr__nfet_01v8 L=1 W=21 ad=6.09 as=6.09 pd=42.58 ps=
 XMa1 d1 tc vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa2 d1 tc vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Mfb: once d1 falls, pulls tc to vdd: without it tc stops at inv1's threshold when the reference
-* opens, and inv1 then draws 16 nA (tt) to 150 nA (ff_hot) for good (simulated). lvt so that it acts
-* at 1.35 V ss_cold; L=4 keeps its Vsg = 0 leakage into tc small against the timer current.
+* opens, and inv1 then draws 16 nA (tt) to 150 nA (ff_hot) for good. Regular Vt and L 4: an lvt Mfb
+* leaked enough into tc at ff_hot to end the hold on a 0.3 V supply.
 XMfb tc d1 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Cd1: 0.2 pF MIM (10 x 10 um) from d1 to vdd: d1 follows a fast supply ramp, where inv1's L=8 PMOS
 * alone lags; a lagging d1 read as "done" for a few us and switched Mfb on (simulated).
 XCd1 d1 vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* inv2: d1 -> dn (done).
+* inv2: d1 to dn (done)
 XMb1 dn d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMb2 dn d1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- hold = NAND(en, dn); enc = not hold ---
+* hold = NAND(en, dn), enc = not hold
 XMn1 hold en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn2 hold dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn3 hold en nh vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMn4 nh dn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-* enc drives the core's enable pins (sbp_bias: three minimum gates).
+* enc drives the OTA's second-stage enable (run)
 XMc1 enc hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMc2 enc hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- wire estimates ---
+* wire estimates
 Cw_hold hold vss 5f $ wire estimate
 Cw_enb enb vss 5f $ wire estimate
 Cw_vt vt vss 5f $ wire estimate

@@ -1,32 +1,11 @@
 #!/usr/bin/env python3
 """Size sbp_ota by inversion coefficient with a geometric program, and check it in ngspice.
 
-Every device is described by its inversion coefficient IC = ID/(I0 W/L) and the all-region law
-gm/ID = 2/(n phiT (1+sqrt(1+IC))), with n, I0, VT0 and the monomials VA(IC), Cgg(IC)/(W L)
-fitted to ngspice sweeps by sizing/gmid_fit.py (sizing/gmid_fit.toml).  Over each device's
-allowed IC range the law is replaced by a monomial a IC^b (least squares in log-log), so that
-gain, gain-bandwidth, slew rate, phase margin and noise density become monomial or posynomial
-constraints in the log variables: the pair current I1, the second-stage current I6, the widths
-W1 and W3 (W6 follows from W3 by the current ratio, so that M6 has M3's Vgs), and Cc.  The
-lengths L1 and L3 are picked by an outer loop over the swept lengths.  The program minimises
-the supply current 2 I1 + I6 (+ the fixed Rz replica branch) at every corner at once.
-
-The formulation follows M. Hershenson, S. Boyd, T. Lee, "Optimal design of a CMOS op-amp via
-geometric programming", IEEE Trans. CAD 20(1), 2001 (section III, the two-stage op-amp's
-constraints as posynomials; section IV, monomial fits of device behaviour), with the device
-described by its inversion coefficient as in M. Goswami, S. Kundu, "Semi-Empirical
-Optimization of CMOS Low-noise Amplifier for Biomedical Data Acquisition" (slides: All-Inversion
-Region MOS Model; Design Formulation).
-
-Then it reads the OTA as built (cells/sbp_ota.spice), evaluates the same device model at those
-sizes (exact law, small-signal matrix of the OTA for A0, GBW and phase), runs the block bench
-ota_ol through `signoff sim` at tt, ss_cold and ff_hot, and prints each estimate beside the
-ngspice figure.
-
-Usage (from the repository root):
-    python sizing/gp_size.py                 # GP, proposal, as-built estimates, ngspice check
-    python sizing/gp_size.py --no-sim        # without ngspice
-    python sizing/gp_size.py --spec vn_max_uv=0.5   # change a target (infeasible: exit 3)
+Each device is described by its inversion coefficient and the all-region law fitted by
+gmid_fit.py, replaced over its IC range by monomials, so that every constraint of the OTA is a
+posynomial in the currents, widths and Cc; the program minimises the supply current over the
+swept lengths. It then evaluates the OTA as built (cells/sbp_ota.spice) with the same model and
+prints each estimate beside the block bench ota_ol run through signoff sim.
 """
 
 import argparse
@@ -58,7 +37,7 @@ CORNERS = {
     "ff_hot": dict(vdd=1.8, temp=70.0, kcap=0.89),
 }
 
-# The specification the program sizes to (architecture section 3 budgets, with margin).
+# Targets, with margin.
 SPEC = dict(
     f_lp_min_tt_hz=2.5e3,      # closed-loop LP corner beta*GBW, typical band
     f_lp_max_tt_hz=5.0e3,
@@ -67,12 +46,15 @@ SPEC = dict(
     sr_min_vpms=20.0,          # 16 V/ms plus 25 %
     pm_min_deg=75.0,           # loop in the channel, budget 70 deg
     vn_max_uv=2.34,            # OTA input, 0.5 Hz-1 kHz: RSS of 0.9, 0.7, 2.0, 0.3 uV
-    ic1_min=0.05, ic1_max=0.3,           # input pair, weak inversion
-    area1_min_um2=1000.0, area1_max_um2=4000.0,
-    ic3_min=1.0, ic3_max=3.0,            # mirror load
+    ic1_min=0.02, ic1_max=0.3,           # input pair, weak inversion; 0.024 as built (W L at L 2)
+    area1_min_um2=1000.0,
+    area1_max_um2=6000.0,      # pair W L for the release offset (4992 as built); Cp bounds it too
+    ic3_min=0.5, ic3_max=3.0,  # mirror load; 0.75 as built, Vgs3 low for the pair's Vsd at ff
     cp_max_pf=10.0,
     headroom_margin_v=0.05,    # |Vgs1| + Vsd,sat5 <= vdd - vref - this, ss_cold
     stack_margin_v=0.2,        # Rz replica stack top <= vdd - this, ss_cold
+    headroom_ff_margin_v=0.1,  # pair Vsd - Vdsat1 >= this, ff_hot at VDD_LOW
+    offset_sigma_max_mv=30.0,  # release offset at the output, 1 sigma: 100 mV is 3.3 sigma
     unit_ua=0.25,              # PMOS unit current from vbp
     ic_rd=0.5,                 # Rz replica diode (nfet_01v8_lvt) IC at 0.25 uA
 )
@@ -81,7 +63,7 @@ BUDGET = dict(pair_th=0.9, pair_fl=0.7, mirror_th=0.9, mirror_fl=1.79, second=0.
 SPOT_HZ = (1.0, 10.0, 100.0, 1000.0)
 F_LO, F_HI = 0.5, 1000.0
 
-# The channel around the OTA (architecture sections 1 and 3).
+# The channel around the OTA.
 CIN, CF, CL, CWIRE_OUT, CWIRE = 50e-12, 0.5e-12, 1e-12, 20e-15, 5e-15
 CJ, CJSW = 1.0e-3, 1.0e-10          # rough junction capacitance per area (F/m2), per edge (F/m)
 VREF_FRAC = 0.4
@@ -94,6 +76,12 @@ L3_CHOICES = (16.0, 18.0, 20.0)     # mirror lengths
 UNIT_W, UNIT_L = 2.0, 6.0           # PMOS unit (um)
 RD_L = 4.0                          # Rz and its replica diode length (um)
 CC_UNIT_UM = 25.0                   # Cc unit: cap_mim_m3_1 W = L = 25 um
+VDD_LOW = 1.35                      # supply of the headroom rows, every corner
+# Pelgrom Vth coefficients (V m): sw_mm_vth0 of pfet_01v8_lvt and nfet_01v8 in the kit's
+# libs.tech/combined/continuous/models_global.spice (1.089e-2 and 3.356e-3 V um); the kit draws
+# each device's delvto with sigma sw_mm_vth0/sqrt(W L) (models_fet.spice).
+AVT_P = 1.089e-2 * UM
+AVT_N = 3.356e-3 * UM
 
 
 class SizingError(Exception):
@@ -123,6 +111,13 @@ def vdsat(ic, temp_c):
     return phi_t(temp_c) * (math.sqrt(1.0 + ic) + 3.0)
 
 
+def vdsat_row(ic, n, temp_c):
+    """Vdsat as the kit's BSIM4 reports it (the headroom row's), long channel:
+    (Vgsteff + 2 phiT)/Abulk with Vgsteff = n phiT (sqrt(1+IC) - 1) and Abulk = 1, a bound from
+    above (ngspice at ff_hot: pair 48 mV against 60, mirror 71 against 76)."""
+    return phi_t(temp_c) * (2.0 + n * (math.sqrt(1.0 + ic) - 1.0))
+
+
 def gamma(ic, n):
     """Thermal-noise factor: n/2 in weak inversion, 2n/3 in strong."""
     return n * (0.5 + ic / (6.0 * (1.0 + ic)))
@@ -147,6 +142,14 @@ def monofit(func, lo, hi, npts=40):
     a = math.exp(la)
     err = float(np.max(np.abs(a * x ** b / y - 1)))
     return a, float(b), err
+
+
+def monobound(func, lo, hi, above, npts=80):
+    """Monomial a x^b fitted as monofit, then scaled to lie above (or below) func over [lo, hi]."""
+    a, b, _ = monofit(func, lo, hi, npts)
+    x = np.geomspace(lo, hi, npts)
+    r = np.array([func(v) for v in x]) / (a * x ** b)
+    return a * float(r.max() if above else r.min()), b
 
 
 def load_fits(path=FIT_FILE):
@@ -174,6 +177,9 @@ def fit_for(fits, corner, device, l_um, w_um=None):
 
 
 # ----------------------------------------------------------------------------- the GP
+# Posynomial constraints of the two-stage op-amp and monomial device fits: M. Hershenson, S. Boyd,
+# T. Lee, "Optimal design of a CMOS op-amp via geometric programming", IEEE Trans. CAD 20(1),
+# 2001, sections III and IV.
 def headroom_ic1_max(spec, fp_ss, fu_ss):
     """Largest pair IC at ss_cold with |Vgs1| + Vsd,sat5 <= vdd - vref - margin."""
     c = CORNERS["ss_cold"]
@@ -188,6 +194,44 @@ def stack_ic3_max(spec, fn_ss, frd_ss):
     top = c["vdd"] - spec["stack_margin_v"]
     room = top - vgs(spec["ic_rd"], frd_ss["n"], frd_ss["vt0_v"], c["temp"])
     return _ic_for_vgs(room, fn_ss, c["temp"])
+
+
+def headroom_ff_ic3_max(spec, fp_ff, fn_ff, ic1_ff):
+    """Largest M3 (= M6) IC at ff_hot and VDD_LOW with Vgs3 + Vdsat1 + margin <= vref + |Vgs1|,
+    the pair at IC ic1_ff (its drains sit at Vgs3, its source at vref + |Vgs1|)."""
+    temp = CORNERS["ff_hot"]["temp"]
+    room = (VREF_FRAC * VDD_LOW + vgs(ic1_ff, fp_ff["n"], fp_ff["vt0_v"], temp)
+            - vdsat_row(ic1_ff, fp_ff["n"], temp) - spec["headroom_ff_margin_v"])
+    return _ic_for_vgs(room, fn_ff, temp)
+
+
+def headroom_ff_constraint(spec, fp, fn, I1, W1, W3, L1, L3):
+    """Pair Vsd at ff_hot and VDD_LOW as a GP constraint: Vgs3 + Vdsat1 + margin <= vref + |Vgs1|
+    in exponential form, exp((Vgs3 - VT03)/s) <= K exp((|Vgs1| - VT01 - Vdsat1)/s), s = n3 phiT,
+    the left side a monomial of IC3 from above, the right side one of IC1 from below, each over
+    its allowed range at ff (the tt range times the ratio of I0, exact at equal sizes)."""
+    fpf, fnf = fp["ff_hot"], fn["ff_hot"]
+    temp = CORNERS["ff_hot"]["temp"]
+    s = fnf["n"] * phi_t(temp)
+    r1 = fp["tt"]["i0_a"] / fpf["i0_a"]
+    r3 = fn["tt"]["i0_a"] / fnf["i0_a"]
+    a3, b3 = monobound(lambda x: math.exp((vgs(x, fnf["n"], fnf["vt0_v"], temp)
+                                           - fnf["vt0_v"]) / s),
+                       spec["ic3_min"] * r3, spec["ic3_max"] * r3, above=True)
+    a1, b1 = monobound(lambda x: math.exp((vgs(x, fpf["n"], fpf["vt0_v"], temp) - fpf["vt0_v"]
+                                           - vdsat_row(x, fpf["n"], temp)) / s),
+                       spec["ic1_min"] * r1, spec["ic1_max"] * r1, above=False)
+    k = math.exp((VREF_FRAC * VDD_LOW - spec["headroom_ff_margin_v"] + fpf["vt0_v"]
+                  - fnf["vt0_v"]) / s)
+    ic1 = I1 * L1 / (fpf["i0_a"] * W1)
+    ic3 = I1 * L3 / (fnf["i0_a"] * W3)
+    return a3 * ic3 ** b3 <= k * a1 * ic1 ** b1
+
+
+def offset_sigma(area1, area3, gm31, ng):
+    """Output offset after the release, 1 sigma (V): the noise gain ng times the input offset
+    of the pair's and the mirror's Vth mismatch (areas W L in m2, gm31 = gm3/gm1)."""
+    return ng * math.sqrt(2 * AVT_P ** 2 / area1 + 2 * AVT_N ** 2 * gm31 ** 2 / area3)
 
 
 def _ic_for_vgs(v, fit, temp_c):
@@ -212,7 +256,8 @@ def build_gp(spec, fits, l1, l3):
     W3 = cp.Variable(pos=True, name="W3")
     Cc = cp.Variable(pos=True, name="Cc")
     W6 = W3 * I6 / I1                   # same L and IC as M3: Vgs6 = Vgs3, no offset
-    g = {k: [] for k in ("bounds", "headroom", "lp_band", "gain", "slew", "phase", "noise")}
+    g = {k: [] for k in ("bounds", "headroom", "headroom_ff", "lp_band", "gain", "slew", "phase",
+                         "noise", "matching")}
 
     fp = {c: fit_for(fits, c, "pfet_01v8_lvt", l1) for c in CORNERS}
     fn = {c: fit_for(fits, c, "nfet_01v8", l3) for c in CORNERS}
@@ -234,6 +279,7 @@ def build_gp(spec, fits, l1, l3):
     else:
         g["headroom"] += [I1 * L1 / (fp["ss_cold"]["i0_a"] * W1) <= ic1max,
                           I1 * L3 / (fn["ss_cold"]["i0_a"] * W3) <= ic3max]
+    g["headroom_ff"].append(headroom_ff_constraint(spec, fp, fn, I1, W1, W3, L1, L3))
 
     iscale = lambda c, lo, hi: (lo * fits_ratio(fp, c), hi * fits_ratio(fp, c))
     for c, cc in CORNERS.items():
@@ -309,6 +355,11 @@ def build_gp(spec, fits, l1, l3):
         for f in SPOT_HZ:
             s = th + fl1 / f ** ef1 + (fl3 + fl7) / f ** ef3
             g["noise"].append(s <= budget_density(f, fp[c]["ef"], fn[c]["ef"]))
+        # release offset: NG^2 (2 Avt_p^2/(W1 L1) + 2 Avt_n^2 (gm3/gm1)^2/(W3 L3)),
+        # NG = (Cin + Cf + Cp)/Cf
+        ng = (cin + cf + cp1) / cf
+        var_in = 2 * AVT_P ** 2 / (W1 * L1) + 2 * AVT_N ** 2 * (g3 / g1) ** 2 / (W3 * L3)
+        g["matching"].append(ng * ng * var_in <= (spec["offset_sigma_max_mv"] * 1e-3) ** 2)
     constraints = [x for v in g.values() for x in v]
     prob = cp.Problem(cp.Minimize(2 * I1 + I6), constraints)
     return prob, dict(I1=I1, I6=I6, W1=W1, W3=W3, Cc=Cc), g
@@ -319,7 +370,7 @@ def fits_ratio(fp, c):
 
 
 def budget_density(f, ef_p, ef_n):
-    """The plan's noise split as a spectrum (V^2/Hz at f): white parts over 1 kHz, flicker parts
+    """The noise split BUDGET as a spectrum (V^2/Hz at f): white parts over 1 kHz, flicker parts
     with each device type's exponent."""
     bw = F_HI - F_LO
     u = 1e-6
@@ -523,9 +574,37 @@ def estimate(dev, ncc, ccunit, fits, corner, spec=None):
     parts["second"] = tot - sum(parts.values())
     out["noise_parts_uv"] = {k: math.sqrt(max(v, 0)) * 1e6 for k, v in parts.items()}
     out["vn_uvrms"] = math.sqrt(tot) * 1e6
-    # headroom at this corner
-    out["headroom_v"] = cc_["vdd"] * (1 - VREF_FRAC) - (m1["vgs"] + vdsat(m5["ic"], T))
+    # headroom at this corner's devices and VDD_LOW: tail and pair; pair Vsd; Rz replica stack
+    out["headroom_v"] = VDD_LOW * (1 - VREF_FRAC) - (m1["vgs"] + vdsat(m5["ic"], T))
+    out["vsd1_margin_v"] = (VREF_FRAC * VDD_LOW + m1["vgs"] - m3["vgs"]
+                            - vdsat_row(m1["ic"], m1["fit"]["n"], T))
     out["stack_top_v"] = m6["vgs"] + rd["vgs"]
+    # release offset, 1 sigma at the output
+    out["offset_mv"] = 1e3 * offset_sigma(area(dev["xm1"]), area(dev["xm3"]),
+                                          m3["gm"] / m1["gm"], (cin + cf + cp1) / cf)
+    return out
+
+
+def check_sizes(dev, ncc, ccunit, fits, spec=None):
+    """The GP's constraints at the sizes as built: {group: (worst lhs/rhs, count above 1)}; None if
+    L1 or L3 is not a swept length."""
+    spec = dict(SPEC, **(spec or {}))
+    l1, l3 = dev["xm1"]["l"], dev["xm3"]["l"]
+    try:
+        _, v, groups = build_gp(spec, fits, l1, l3)
+    except SizingError:
+        return None
+    unit = spec["unit_ua"] * UM
+    v["I1"].value = round(dev["xm5"]["w"] / UNIT_W) * unit / 2
+    v["I6"].value = round(dev["xm7"]["w"] / UNIT_W) * unit
+    v["W1"].value = dev["xm1"]["w"] * UM
+    v["W3"].value = dev["xm3"]["w"] * UM
+    v["Cc"].value = ncc * mim_cap(*ccunit)
+    out = {}
+    for k, cons in groups.items():
+        r = [float(c.args[0].value / c.args[1].value) for c in cons]
+        if r:
+            out[k] = (max(r), sum(x > 1 + 1e-9 for x in r))
     return out
 
 
@@ -535,10 +614,10 @@ FIGS = ["a0_db", "gbw_hz", "f_u_hz", "pm_ol_deg", "pm_loop_deg", "f_lp_est_hz", 
         "vn1hz_nv", "vn10hz_nv", "vn100hz_nv", "vn1khz_nv", "vn_uvrms", "slew_vpms"]
 
 
-def run_bench(corner):
+def run_bench(corner, out_dir="build/signoff"):
     """Run ota_ol through signoff sim at one corner; returns the "name = value" lines that the
     deck printed (its run.log), or raises if the run failed."""
-    out = f"build/signoff/sizing.ota_ol.{corner}"
+    out = os.path.join(out_dir, f"sizing.ota_ol.{corner}")
     cmd = ["signoff", "sim", "signoff/skybiopot.toml", "ota_ol", "--corner", corner,
            "--samples", "0", "--out", out]
     try:
@@ -586,6 +665,8 @@ def main(argv=None):
                     help="override a target of SPEC")
     ap.add_argument("--no-sim", action="store_true", help="skip the ngspice check")
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    ap.add_argument("--out", default="build/signoff", metavar="DIR",
+                    help="folder for the ota_ol runs (one sub-folder a corner)")
     a = ap.parse_args(argv)
     spec = {}
     for kv in a.spec:
@@ -618,6 +699,19 @@ def main(argv=None):
     fus = fit_for(fits, "ss_cold", "pfet_01v8_lvt", UNIT_L, UNIT_W)
     ic1max, vds5 = headroom_ic1_max(sp, fps, fus)
     print(f"  headroom at ss_cold: IC1 <= {ic1max:.3f} (Vsd,sat5 = {vds5 * 1e3:.0f} mV)")
+    fpf = fit_for(fits, "ff_hot", "pfet_01v8_lvt", sol["l1"])
+    fnf = fit_for(fits, "ff_hot", "nfet_01v8", sol["l3"])
+    ic1f = ic1 * fp["i0_a"] / fpf["i0_a"]
+    print(f"  pair Vsd at ff_hot, {VDD_LOW:g} V: IC3 <= "
+          f"{headroom_ff_ic3_max(sp, fpf, fnf, ic1f) * fnf['i0_a'] / fn['i0_a']:.3f} at tt "
+          f"(exact law at this IC1)")
+    g1, g3 = gmid(ic1, fp["n"], 27), gmid(ic3, fn["n"], 27)
+    cp1 = CP_FRAC * fp["cgg_a"] * ic1 ** fp["cgg_b"] * sol["W1"] * sol["l1"] * UM
+    off = offset_sigma(sol["W1"] * sol["l1"] * UM, sol["W3"] * sol["l3"] * UM, g3 / g1,
+                       (CIN + CF + cp1) / CF)
+    print(f"  release offset {off * 1e3:.1f} mV (1 sigma, tt), "
+          f"W1 L1 = {sol['W1'] * sol['l1'] * UM / 1e-12:.0f} um2, "
+          f"W3 L3 = {sol['W3'] * sol['l3'] * UM / 1e-12:.0f} um2, Cp = {cp1 * 1e12:.2f} pF")
     pr = propose(sol, sp, fits)
     print("Proposed build (rounded): tail {n5} units, M7 {n7} units, M1/M2 W={w1:g} L={l1:g} "
           "nf={nf1}, M3/M4 {nf3} fingers of {wf3:g} um L={l3:g}, M6 {nf6} fingers, "
@@ -639,13 +733,21 @@ def main(argv=None):
         print(f"  {k:4s} {d['model']:14s} {d['w']:7.1f} {d['l']:5.1f} {d['nf']:3d} "
               f"{o['ic']:7.3f} {o['gmid']:6.2f} {o['vgs']:6.3f}")
     print(f"  Rz = {t['rz_kohm']:.0f} kohm against 1/gm6 = {t['gm6_inv_kohm']:.0f} kohm; "
-          f"Cc = {ncc} units; noise split (uV): "
-          + ", ".join(f"{k} {v:.2f}" for k, v in t["noise_parts_uv"].items()))
+          f"Cc = {ncc} units")
+    chk = check_sizes(dev, ncc, ccunit, fits, spec)
+    if chk is None:
+        print("  GP constraints at these sizes: L1 or L3 is not a swept length")
+    else:
+        bad = [k for k, (_, nb) in chk.items() if nb]
+        print("  GP constraints at these sizes (worst lhs/rhs): "
+              + ", ".join(f"{k} {r:.3f}" for k, (r, _) in chk.items())
+              + ("; all met" if not bad else "; not met: " + ", ".join(
+                  f"{k} ({chk[k][1]})" for k in bad)))
     sims = {}
     if not a.no_sim:
         for c in corners:
             try:
-                sims[c] = run_bench(c)
+                sims[c] = run_bench(c, a.out)
             except SizingError as e:
                 print(f"gp_size: error: {e}", file=sys.stderr)
                 return 2
@@ -661,8 +763,16 @@ def main(argv=None):
             row += f" {e:12.4g} {s:12.4g}"
         print(row)
     for c in corners:
-        print(f"  {c}: headroom margin {est[c]['headroom_v'] * 1e3:.0f} mV, "
-              f"Rz stack top {est[c]['stack_top_v']:.3f} V")
+        e = est[c]
+        vn_sim = sims.get(c, {}).get("vn_uvrms", float("nan"))
+        print(f"  {c}: noise split (uV) "
+              + ", ".join(f"{k} {v:.2f}" for k, v in e["noise_parts_uv"].items())
+              + f"; total {e['vn_uvrms']:.2f} est, {vn_sim:.2f} sim")
+    for c in corners:
+        e = est[c]
+        print(f"  {c}, {VDD_LOW:g} V: headroom margin {e['headroom_v'] * 1e3:.0f} mV "
+              f"(tail and pair), pair Vsd margin {e['vsd1_margin_v'] * 1e3:.0f} mV; Rz stack top "
+              f"{e['stack_top_v']:.3f} V; release offset {e['offset_mv']:.1f} mV (1 sigma)")
     return 0
 
 

@@ -9,13 +9,20 @@
   edit). `--from-csv [DIR]` refits existing sweeps. A missing or garbled sweep stops it (exit 2).
 - `gp_size.py` writes the OTA's gain, LP-corner band (beta GBW), slew rate, phase margin of the
   channel's loop (second pole, Rz C1 pole, mirror doublet), input noise (integrated and spot
-  densities, each device's own noia and ef), headroom at 1.35 V ss_cold and the plan's bounds
-  (IC, area, Cp) as monomial/posynomial constraints in log variables (cvxpy, `solve(gp=True)`),
-  and minimises the supply current over the swept lengths. It rounds the optimum to buildable
-  units, reads the OTA as built from `cells/sbp_ota.spice`, and prints each estimate beside the
-  figures of the block bench `ota_ol` (run through `signoff sim` at tt, ss_cold, ff_hot).
-  `--no-sim` skips ngspice; `--spec NAME=VALUE` changes a target; an infeasible specification
-  exits 3 and names the constraint sets that cannot be met together.
+  densities, each device's own noia and ef), headroom at 1.35 V and the bounds on IC, area and
+  Cp as monomial/posynomial constraints in log variables (cvxpy, `solve(gp=True)`), and
+  minimises the supply current over the swept lengths. Headroom is two groups: `headroom`
+  (tail and pair, and the Rz replica stack, at ss_cold), and `headroom_ff`, the pair's
+  Vsd - Vdsat1 >= 100 mV at ff_hot and 1.35 V (vref + |Vgs1| - Vgs3, Vdsat as BSIM4 reports it
+  with Abulk = 1), written as exp(Vgs3/(n phiT)) <= K exp((|Vgs1| - Vdsat1)/(n phiT)) with each
+  side a monomial fitted from above or below. `matching` bounds the output offset after the
+  release, NG sqrt(2 Avt_p^2/(W1 L1) + 2 Avt_n^2 (gm3/gm1)^2/(W3 L3)) with NG = (Cin+Cf+Cp)/Cf
+  and the kit's Avt (sw_mm_vth0 in `models_global.spice`), at every corner. It rounds the optimum
+  to buildable units, reads the OTA as built from `cells/sbp_ota.spice`, evaluates every GP
+  constraint at those sizes (worst lhs/rhs of each group), and prints each estimate beside the
+  figures of the block bench `ota_ol` (run through `signoff sim` at tt, ss_cold, ff_hot; `--out`
+  sets their folder). `--no-sim` skips ngspice; `--spec NAME=VALUE` changes a target; an
+  infeasible specification exits 3 and names the constraint sets that cannot be met together.
 - Tests: `tests/test_sizing.py` (no ngspice).
 
 Run from the repository root: `python sizing/gmid_fit.py && python sizing/gp_size.py`.
@@ -30,3 +37,6 @@ Known limits of the model: the flicker coefficient is the weak-inversion limit o
 unified model (about 10 to 20 % above ngspice for the mirror at IC 1, so noise estimates are
 conservative); the OTA's own unity crossing and phase (f_u, pm_ol) are poorly predicted by the
 small-signal model above the mirror doublet; only the channel's loop (crossing at f_LP) is sized.
+The block bench's bias is ideal (2.5 uA a pair device); in the channel at ff_hot it is about
+3.2 uA, which moves |Vgs1| and Vgs3 alike (the pair's Vsd by about 2 mV). The offset counts Vth
+mismatch alone, and the Abulk = 1 Vdsat is about 10 mV above ngspice's for the pair.
