@@ -3,13 +3,13 @@ SHELL := /bin/bash
 CONFIG := signoff/skybiopot.toml
 VENV := .venv
 PY := $(VENV)/bin/python
-# The benches of the specification's rows (signoff/skybiopot.limits.toml).
+# The benches of the rows (signoff/skybiopot.limits.toml).
 ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/sbp_core.gds build/layout/sbp_ota.gds build/layout/sbp_bias.gds
 
-.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready cmrr-corners blocks crossings readme-table clean
+.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready blocks crossings readme-table clean
 
 all: tt
 
@@ -52,34 +52,34 @@ test: pytest signoff
 sizing: $(PY)
 	$(PY) sizing/gp_size.py
 
-# Review finding 4: the pseudo-resistor's DC sweep at every corner.
+# The pseudo-resistor's DC sweep at every corner.
 prsweep:
 	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) pr_dc --corner $$c --samples 0 --out build/signoff/pr_dc.$$c || exit 1; done
 
-# CMRR over 20 mismatch samples at 1.35 V at the extreme corners (the row's own samples run at tt).
-cmrr-corners: cells/sbp_channel.spice
-	@for c in ss_cold ff_hot; do signoff sim $(CONFIG) cmrr --corner $$c --samples 20 --at vdd=1.35 --out build/signoff/cmrr.$$c || true; done
-
 # The block benches at every corner.
-blocks:
-	@for b in ota_ol bias_op bias_start settle_hold pr_dc vref_op vref_xhigh; do for c in tt ss_cold ff_hot; do \
+blocks: $(LAYOUT_GDS)
+	@for b in ota_ol bias_op bias_start settle_hold settle_sw pr_dc vref_op vref_xhigh; do for c in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c || exit 1; done; done
+	@for c in tt ss_cold ff_hot; do signoff sim signoff/sbp_core.toml core_ol --corner $$c --out build/signoff/core_ol.$$c || exit 1; done
 
-# Review findings 1 and 3: every saturated device of the core, and the input window, at 1.35 V.
-headroom: cells/sbp_channel.spice
-	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$c --samples 0 --schematic --at vdd=1.35 --out build/signoff/headroom.$$c || exit 1; done
+# Every saturated device of the extracted core, and the input window, at 1.35 V.
+headroom: cells/sbp_channel.spice $(LAYOUT_GDS)
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$c --samples 0 --at vdd=1.35 --out build/signoff/headroom.$$c || exit 1; done
 
-# Review finding 4: +-300 mV steps on each electrode at tt and ss_cold (and ff_hot, where the
-# pseudo-resistors conduct most), recovery time.
+# The long records below run on the schematic core (--schematic): the extracted core makes a
+# 0.5 to 30 s transient about ten times slower. A run that does not recover is recorded, not fatal.
+# +-300 mV steps on each electrode at every corner and at ff, 1.35 V: recovery time.
 estep: cells/sbp_channel.spice
-	@for c in tt ss_cold ff_hot; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
-	  signoff sim $(CONFIG) estep --corner $$c --samples 0 --at $$s --out build/signoff/estep.$$c.$$s || true; done; done
+	@for c in tt ss_cold ff_hot ff_hot:vdd=1.35; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
+	  k=$${c%%:*}; a=""; [ "$$c" != "$$k" ] && a="--at $${c#*:}"; \
+	  signoff sim $(CONFIG) estep --corner $$k --samples 0 --schematic --at $$s $$a --out build/signoff/estep.$$c.$$s || true; done; done
 
-# Review finding 5 and the second review's case 1: t_ready_ms at every corner, and over
+# Ready time after 10 us, 10 ms and 50 ms supply ramps and after en rising, every corner; and over
 # five mismatch samples at tt.
 ready: cells/sbp_channel.spice
-	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) ready --corner $$c --samples 0 --out build/signoff/ready.$$c || true; done
-	signoff sim $(CONFIG) ready --corner tt --samples 5 --out build/signoff/ready.tt_mismatch || true
+	@for c in tt ss_cold ff_hot; do for r in 10u 10m 50m; do \
+	  signoff sim $(CONFIG) ready --corner $$c --samples 0 --schematic --at tramp=$$r --out build/signoff/ready.$$c.$$r || true; done; done
+	signoff sim $(CONFIG) ready --corner tt --samples 5 --schematic --out build/signoff/ready.tt_mismatch || true
 
 # Each block's shortest bench and the channel's short row benches at the crossings of the ranges
 # (benches/crossings.toml); a row's own supplies (at) replace the corner's. A failed run is

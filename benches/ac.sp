@@ -2,7 +2,7 @@ skybiopot ac: differential response of the whole channel, 1 uHz to 100 kHz
 * Rows gain (ac.gain_db at 20 Hz), hp_corner (ac.f_hp_hz) and lp_corner (ac.f_lp_hz).
 * 1 Vac differential through 10 kohm on each side, 300 mV electrode offset, 1 pF SAR load.
 * The corners are the -3 dB points below the passband peak; a sweep with no crossing on
-* either side prints no corner, so its row fails (design review, finding 7). The sweep is run
+* either side prints no corner, so its row fails. The sweep is run
 * again with gmin 100 times lower than the configuration's (1e-21 S): f_hp_lowgmin_hz and
 * f_hp_shift_pct show that gmin does not set the HP corner.
 .include cells/sbp_core.spice

@@ -1,5 +1,5 @@
 skybiopot estep: recovery of the channel after a 300 mV electrode step
-* Not a row: a recorded figure (review finding 4). From the quiescent point with en high, a
+* Not a row: a recorded figure. From the quiescent point with en high, a
 * 2 mVpp 20 Hz differential tone over the 300 mV electrode offset (10 kohm each side, 1 pF
 * load); at 0.1 s elec+ steps by stepp and elec- by stepn (the make target runs +-0.3 V on each
 * electrode). The deck writes time, out - vref and the tone to estep_wave.txt; benches/settle.py

@@ -1,10 +1,9 @@
 startup: bias start-up of the core (sbp_bias + sbp_ota) in three cases, to 90% of the absolute expected current
-* Row startup (figure startup.t_on_ms, max 1 ms, every corner). Three copies of sbp_core, each with
-* its OTA as a follower (inp at 0.4 vdd, inn = out, 1 pF on out), its vbp line loaded by the gates of
-* sbp_settle's timer and replica stacks (24 pfet_01v8_lvt W=1 L=20, as one bench device with drain =
-* source = vdd: their capacitance, not their nA) and by a 2-unit probe whose drain a bench VCVS holds
-* at vbp (it copies the bias branch current). Everything is read at the core's ports (vbp), so the same
-* deck serves once the core is drawn and extracted.
+* Three copies of sbp_core, each with its OTA closed as in the channel (Cin 50 pF, Cf 0.5 pF, 1 Tohm
+* for DC, 1 pF on out; a unity follower rang and took 20k time steps),
+* its vbp line loaded by 24 more W=1 L=20 lvt gates (one bench device, capacitance only: a bias shared
+* between channels) and by a 2-unit probe whose drain a bench VCVS holds at vbp (it copies the bias
+* branch current). Everything is read at the core's ports, so the deck serves the extracted core.
 *   a: supply and en ramp together from 0 in 10 us (en tied to the supply);
 *   b: the same in 10 ms;
 *   c: supply on from t = 0 with en low (the disabled operating point), en rises at 100 us in 100 ns.
@@ -20,16 +19,22 @@ startup: bias start-up of the core (sbp_bias + sbp_ota) in three cases, to 90% o
 * a: 10 us ramp
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Vcma cma 0 pwl(0 0 10u {0.4*vdd})
-Xa cma outa outa vbpa vdda vdda vdda 0 sbp_core
+Xa cma ina outa vbpa vdda vdda vdda 0 sbp_core
 Cla outa 0 1p
+Cia ina cma 50p
+Cfa ina outa 0.5p
+Rfa ina outa 1e12
 XSa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 XPa ppa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Epa ppa 0 vbpa 0 1
 * b: 10 ms ramp
 Vddb vddb 0 pwl(0 0 10m {vdd})
 Vcmb cmb 0 pwl(0 0 10m {0.4*vdd})
-Xb cmb outb outb vbpb vddb vddb vddb 0 sbp_core
+Xb cmb inb outb vbpb vddb vddb vddb 0 sbp_core
 Clb outb 0 1p
+Cib inb cmb 50p
+Cfb inb outb 0.5p
+Rfb inb outb 1e12
 XSb vddb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 XPb ppb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Epb ppb 0 vbpb 0 1
@@ -37,8 +42,11 @@ Epb ppb 0 vbpb 0 1
 Vddc vddc 0 {vdd}
 Venc enc 0 pwl(0 0 100u 0 100.1u {vdd})
 Vcmc cmc 0 {0.4*vdd}
-Xc cmc outc outc vbpc enc enc vddc 0 sbp_core
+Xc cmc inc outc vbpc enc enc vddc 0 sbp_core
 Clc outc 0 1p
+Cic inc cmc 50p
+Cfc inc outc 0.5p
+Rfc inc outc 1e12
 XSc vddc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 XPc ppc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Epc ppc 0 vbpc 0 1

@@ -4,11 +4,11 @@
 * first stage
 * tail: 20 units of 0.25 uA (5 uA, IC 11); Vsd,sat 0.15 V at ss_cold
 XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-* pair: 2.5 uA each, IC 0.02; W*L 4992 um2 for the release offset (Avt 10.9 mV um, noise gain 106)
-* and the pair's flicker; L 2 for gm/ID; 128 fingers of 19.5 um for the ABBA centroid; body on tail
+* pair: 2.5 uA each, IC 0.024 (gm/ID 20.9/V); W*L 4992 um2 for the release offset (Avt 10.9 mV um,
+* noise gain 106) and flicker; L 2 for gm/ID; 128 fingers of 19.5 um for the ABBA centroid
 XM1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2496 l=2 nf=128 ad=362 as=368 pd=2534 ps=2573
 XM2 nm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2496 l=2 nf=128 ad=362 as=368 pd=2534 ps=2573
-* mirror: IC 0.75 at L 20 (W*L 4400 um2 for flicker and offset, Vgs low enough for the pair's
+* mirror: IC 0.755 at L 20 (W*L 4400 um2 for flicker and offset, Vgs low enough for the pair's
 * Vsd at ff and 1.35 V); 10 fingers of 22 um, the finger shared with M6 and M6r
 XM3 nm nm vss vss sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=223.9 ps=268.7
 XM4 n1 nm vss vss sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=223.9 ps=268.7

@@ -25,8 +25,8 @@ First review
      - blocker
      - Input pair pfet_01v8_lvt (|Vgs| 0.46 V at ss_cold); the sizing program holds
        |Vgs1| + Vsd,sat5 <= vdd - vref at ss_cold as a constraint.
-     - ``make headroom`` (every saturated device of the core at 1.35 V, each corner); rows cmrr
-       and thd at 1.35 V; ``sizing/gp_size.py``.
+     - The project's row ``headroom`` (every saturated device of the extracted core at 1.35 V,
+       each corner); rows cmrr and thd at 1.35 V; ``sizing/gp_size.py``.
    * - 2
      - A short mirror load (L 4 um, IC 3 to 10) gives about 9 uVrms of flicker noise alone.
      - serious
@@ -60,8 +60,8 @@ First review
      - serious
      - startup measures to 90% of n phiT ln(8)/Rs from the kit's sheet resistance at the corner,
        prints i_bias_ua, and prints no figure when a case never crosses.
-     - Row startup at every corner. The planted fault "start-up removed" is listed in
-       signoff/pending (not written yet).
+     - Row startup at every corner, on the extracted core. The planted fault
+       ``tests/faults/startup_removed.patch`` (Mst drawn without its drain contact) must fail it.
    * - 7
      - An AC sweep from 1 mHz cannot find f_HP at ss_cold, and ngspice's default gmin (1e-12 S)
        would set f_HP near 0.3 Hz.
@@ -111,9 +111,55 @@ Second review
        loop (90 degrees) takes over. The reference is no longer gated by en, so the held nodes
        cannot drift while disabled. Left: out starts at vref plus the offset times the noise gain.
      - The project's rows ``hold_release`` (every corner) and ``hold_release_mismatch`` (20
-       samples): out - vref 0.5 ms after the release within 100 mV (settle_hold; worst 96.5 mV);
-       ``make ready`` at every corner and over five mismatch samples at tt; what is still open
-       stands in signoff/pending (ready_mismatch, ready_ff_hot_drift).
+       samples): out - vref 0.5 ms after the release within 100 mV (settle_hold);
+       ``make ready`` at every corner and over five mismatch samples at tt.
+
+Review of the channel as first built
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A supply ramp slower than the hold time (10 ms, en tied to vdd, ff_hot) ended the hold at
+       vdd = 0.81 V, leaving xp 0.35 V below vref and the gain at 36 dB after 0.5 s.
+     - serious
+     - A supply-rise reset in sbp_settle holds the timer at zero while vdd rises, and the timer runs
+       on regular-Vt devices that cannot run below about 0.8 V, so the hold ends t_hold after the
+       supply stops rising. A level detector alone was not enough (the held nodes lag vref by 0.4 of
+       the rest of the ramp).
+     - ``make ready``: power-up copy after 10 us, 10 ms and 50 ms ramps and the re-enable copy, every
+       corner (schematic core); ready in 0 to 1.5 ms. At ff_hot a 50 ms ramp still releases at
+       about 1.4 V and recovers at once (doc/design_notes.md, note 34).
+   * - 11
+     - A -300 mV step on elec+ blinds the channel for seconds at tt and longer at ss_cold: the
+       pseudo-resistors' forward current alone recharges 51 pF.
+     - serious
+     - A later mode (an overload detector that re-arms the hold). Until then the recovery is recorded
+       at every corner and at ff, 1.35 V, and listed in signoff/pending.
+     - ``make estep`` (schematic core), the README's recorded runs; signoff/pending ``estep_recovery``.
+   * - 12
+     - The settle switches' drain leakage put xp and xn 64 to 84 mV below vref at every corner; at ff
+       and 1.35 V the pair was 46 mV from triode and CMRR fell to 44.9 dB in one sample.
+     - serious
+     - The switches sit in an isolated pwell whose body is vref, so their drains are at zero bias;
+       the mirror is wider (lower Vgs3); the sizing program holds the ff, 1.35 V margin.
+     - Row cmrr (20 samples, every corner, 1.35 V); the project's row ``headroom`` (>= 100 mV at every
+       corner, 1.35 V), whose bench prints xp_vref_mv and xn_vref_mv.
+   * - 13
+     - hold_release_mismatch reached 100.6 mV at ff and 1.35 V.
+     - minor
+     - The pair (the dominant group, 0.33 mV of Vth sigma against the mirror's 0.10) doubled in area;
+       the first stage runs during the hold and both pair drains are clamped, so the release adds no
+       common-mode or gate-drain kick.
+     - The project's rows ``hold_release`` (1.35 and 1.8 V, every corner) and
+       ``hold_release_mismatch`` (20 samples, every corner, 1.35 V).
 
 Changes to the plan met while building
 --------------------------------------
@@ -125,24 +171,23 @@ Changes to the plan met while building
    * - Change
      - Reason
      - Covered by
-   * - sbp_vref's divider is res_high_po, not res_xhigh_po.
-     - res_xhigh_po's body is a behavioural resistor in the kit's ngspice models: silent (0.025%
-       of the noise of an equal res_high_po) and without temperature coefficient.
-     - ``benches/blocks/vref_xhigh.sp``; ``vref_op`` (vn_r_pct about 100).
    * - sbp_vref is not gated by en; sbp_vref has no en port.
      - A floating reference drifted to vss while disabled, and the held nodes with it (ready:
        -280 mV on out 0.5 s after re-enable at tt). The specification's enable gates the bias.
        Cost: 0.4 uA while disabled.
      - ``make ready``.
-   * - sbp_core has a vbp port; sbp_settle has an enc output and no vbp input.
+   * - sbp_core has the ports vbp and run; sbp_settle has an enc output and no vbp input.
      - The start-up bench reads the bias current at the core's ports (the same deck serves the
-       extracted core); the settle timer runs while the bias is off, on its own reference.
-     - Row startup; ``settle_hold``.
-   * - sbp_ota has an en port (a clamp holds n1 at vss while disabled); sbp_settle's S2 ties xn
-       to vref, not to out.
+       extracted core). en enables the bias and first stage, run (from sbp_settle's enc) the
+       second stage, so the first stage is settled when the hold ends; the settle timer has its own
+       reference.
+     - Row startup; rows hold_release and hold_release_mismatch; ``make ready``.
+   * - sbp_ota has an en port (the second-stage enable: clamps on n1 and nm, a switch in M7's
+       source); sbp_settle's S2 ties xn to vref, not to out.
      - Without the clamp the disabled OTA's second stage conducted, dragged the held nodes, and
        the release at ff_hot set off a relaxation oscillation through PR- (doc/design_notes.md).
      - ``make ready`` at ff_hot.
-   * - OTA currents: tail 5 uA, second stage 0.5 uA (plan: 4 and 2 uA).
-     - The geometric program's optimum under the plan's noise split (mirror flicker binds).
-     - ``make sizing``; rows noise, pm, power.
+   * - OTA currents: tail 5 uA, second stage 0.5 uA (plan: 4 and 2 uA); pair W L 4992 um2.
+     - The geometric program's optimum under the plan's noise split (mirror flicker binds) at the
+       first cut; the pair's area is set by the release offset.
+     - ``make sizing``; rows noise, pm, power, hold_release_mismatch.

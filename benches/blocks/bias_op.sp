@@ -1,8 +1,7 @@
 bias_op: sbp_bias operating point at the corner, expected current, headroom, start-up and off current
-* The bias runs with its load on vbp: 25 pfet_01v8_lvt W=2 L=6 units (the OTA's tail, second-stage load
-* and Rz replica: 23 units in sbp_ota today, 25 in the plan) and the gates of sbp_settle's timer and
-* replica stacks (24 W=1 L=20 devices: one bench device, drain = source, capacitance only), on their
-* own supply so that the cell's current is read alone. A probe of 2 units (the size of the vbp diode M3), whose drain a bench VCVS holds at vbp,
+* The bias runs with its load on vbp: 25 pfet_01v8_lvt W=2 L=6 units (the OTA's tail, second-stage
+* load and Rz replica are 23; two more for margin) and 24 W=1 L=20 gates (one bench device, drain =
+* source, capacitance only), on their own supply so that the cell's current is read alone. A probe of 2 units (the size of the vbp diode M3), whose drain a bench VCVS holds at vbp,
 * copies the branch current with no channel-length error: i_bias_ua.
 * Expected: I = n phiT ln(K) / Rs, K = 8, Rs computed from the kit's own parameters at the corner
 * (sheet resistance sw_sky130_fd_pr__res_high_po_rs, head factor sw_poly_head_res, poly CD, the body

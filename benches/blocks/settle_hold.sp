@@ -2,18 +2,19 @@ settle_hold: sbp_settle with the real core: hold time, release offset, hold curr
 * The settle cell enables the OTA's second stage (run) after its hold; the bias runs from en, as in
 * the channel. xp and xn carry 51 pF each (Cin to a bench source, Cf to vref or out), out 1.5 pF,
 * vref its Thevenin (0.4 vdd behind 6 Mohm on 12 pF). No pseudo-resistors: the switches alone hold
-* the inputs. en is low in the operating point and rises at 100 us; the settle cell has its own
-* supply. vout_rel_mv is out - vref 0.5 ms after the release: the OTA's offset times the noise gain.
+* the inputs. The supplies ramp up in 10 us with en low (an operating point with the core off
+* leaves its nodes floating), and en rises at 8 ms; the settle cell has its own supply.
+* vout_rel_mv is out - vref 0.5 ms after the release: the OTA's offset times the noise gain.
 .include cells/sbp_core.spice
 
-Vdd vdd 0 {vdd}
-Vdds vdds 0 {vdd}
-Ven en 0 pwl(0 0 100u 0 100.1u {vdd})
-Vr vr0 0 {0.4*vdd}
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vdds vdds 0 pwl(0 0 10u {vdd})
+Ven en 0 pwl(0 0 8m 0 8.0001m {vdd})
+Vr vr0 0 pwl(0 0 10u {0.4*vdd})
 Rr vr0 vref 6meg
 Cr vref 0 12p
-Vsp sp 0 {0.4*vdd}
-Vsn sn 0 {0.4*vdd}
+Vsp sp 0 pwl(0 0 10u {0.4*vdd})
+Vsn sn 0 pwl(0 0 10u {0.4*vdd})
 Cinp xp sp 50p
 Cfp xp vref 0.5p
 Cinn xn sn 50p
@@ -23,10 +24,10 @@ Xcore xp xn out vbp en enc vdd 0 sbp_core
 Xs xp xn out vref en enc vdds 0 sbp_settle
 
 .control
-tran 2u 10m 0 2u
+tran 2u 14m 0 2u
 meas tran ten when v(en)=0.5*v(vdd) rise=1
 meas tran tenc when v(enc)=0.5*v(vdd) rise=1
-meas tran ihold avg i(Vdds) from=0.2m to=1m
+meas tran ihold avg i(Vdds) from=8.2m to=9m
 let dxx = v(xp) - v(xn)
 let vo = v(out) - v(vref)
 let tb = tenc - 5u

@@ -8,13 +8,14 @@ drives the patch's SAR ADC (1 pF). It aims at <= 5 uVrms input noise from 0.5 Hz
 <= 21 uW, a high-pass corner <= 0.5 Hz and a low-pass corner >= 1 kHz, from 1.35 to 1.8 V and
 0 to 70 C, untrimmed. The OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair,
 sized by inversion coefficient with a geometric program (`sizing/`); MOS-bipolar
-pseudo-resistors set the high-pass corner; a beta multiplier on res_high_po biases it; a poly
-divider with a MIM filter makes the reference; settle switches hold the inputs at power-up and
-while disabled.
+pseudo-resistors set the high-pass corner; a beta multiplier on res_high_po biases it; a
+res_xhigh_po divider with a MIM filter makes the reference; settle switches hold the inputs at
+power-up and while disabled.
 
-This is a first cut: every block is a hand-written SPICE subcircuit and every figure below is
-from schematic-level ngspice runs. The core is not drawn yet and the real-number model is not
-written yet; `signoff/pending` lists everything still open.
+The core (bias and OTA) is drawn in Magic Tcl (`layout/`), checked by DRC and LVS and put back
+into the channel after a capacitance extraction: every row below is judged with the extracted
+core and the other blocks as hand-written schematics. The real-number model is not written yet;
+`signoff/pending` lists everything still open.
 
 ## Block diagram
 
@@ -29,125 +30,132 @@ written yet; `signoff/pending` lists everything still open.
           10k   Cin- 100 x 0.5 pF+-+------------+  Cf-    |
  elec- ---/\/\---||-------------- xn --+-----------||-----+
                  inn                   +-- PR- (sbp_pseudores) -- out
- en --> sbp_settle --enc--> sbp_core   (holds xp, xn, out at vref with the core off while en is
-                                        low and for t_hold after; then enables the core)
+ en --------------------------------> sbp_core en (bias and first stage)
+ en --> sbp_settle --enc (run)------> sbp_core run (second stage), after the hold
+        (holds xp, xn, out at vref while en is low and for t_hold after the supply stops rising)
  sbp_vref --> vref = 0.4 vdd (a pin too; never gated)
 ```
 
 out - vref = (Cin/Cf) (v(inp) - v(inn)) = 100 x the differential input. The cells are in
 `cells/`, one block a file: `sbp_ota`, `sbp_bias`, `sbp_pseudores`, `sbp_vref`, `sbp_settle`
-(the leaves), `sbp_core` (bias + OTA, the block to be drawn) and `sbp_channel` (the top, typed
-out with its 202 MIM units by `cells/gen_channel.py`).
+(the leaves), `sbp_core` (bias + OTA, the drawn block) and `sbp_channel` (the top, typed out
+with its 202 MIM units by `cells/gen_channel.py`).
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | in | electrodes, each through the patch's 10 kohm, up to 300 mV of DC offset |
+| out | out | 0.4 vdd + 100 (v(inp) - v(inn)), into the ADC's 1 pF |
+| vref | out | 0.4 vdd, the ADC's reference for out; never gated |
+| en | in | level: high runs the channel; low holds xp, xn and out at vref with the core off |
+| vdd, vss | supply | 1.35 to 1.8 V |
 
 ## Results
 
 Every row of the specification (`signoff/skybiopot.limits.toml`, an equal copy of the locked
-limits), from the run `signoff run signoff/skybiopot.toml` of this tree on 2026-12-25
-(build/signoff/skybiopot/spec/table.md and values.csv): schematic netlists, with junction areas
-and estimated wire loads, every corner; the mismatch rows (cmrr, thd) with 20 fixed-seed samples
-where signoff runs them (cmrr at tt and 1.35 V, thd at ss_cold). Two rows are the project's own
-(in signoff/skybiopot.toml): the second review's case 1, kept as a gate on the settle switches'
-release, nominal at every corner and over 20 mismatch samples. The table is typed out from that
-run by `doc/results_table.py` (`make readme-table`); the status is signoff's. CI reruns the
-same command on every landing.
+limits) and the project's own rows (`signoff/skybiopot.toml`), from the run
+`signoff run signoff/skybiopot.toml` of this tree on 2026-12-25 (build/signoff/skybiopot,
+spec/table.md and values.csv). Every row ran with the extracted core (build/layout/sbp_core.gds,
+capacitance only, from `make layout`) and the other blocks as schematics with junction areas and
+estimated wire loads, at every corner; the mismatch rows with 20 fixed-seed samples. The table
+is typed out from that run by `doc/results_table.py` (`make readme-table`); the status column is
+signoff's own wording, which says "schematic" because the blocks around the core are schematics.
 
 <!-- results:begin -->
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Status (signoff) |
-|---|---|---|---|---|---|---|
-| function_tt | >= 39.5 <= 40.5 | dB | 39.88 | - | - | met on the schematic |
-| function | >= 39.5 <= 40.5 | dB | 39.88 | 39.88 | 39.95 | met on the schematic |
-| gain | >= 39.5 <= 40.5 | dB | 39.88 | 39.88 | 39.88 | met on the schematic |
-| hp_corner | <= 0.5 | Hz | 0.002239 | 5.701e-05 | 0.2262 | met on the schematic |
-| lp_corner | >= 1000 | Hz | 3955 | 3099 | 5244 | met on the schematic |
-| noise | <= 5 | uV | 2.369 | 2.356 | 2.396 | met on the schematic |
-| cmrr | >= 50 | dB | 77.36 to 121.7 (20 samples, vdd=1.35) | - | - | met on the schematic |
-| thd | <= 1 | % | - | 0.05257 to 0.05482 (20 samples) | - | met on the schematic |
-| power | <= 21 | uW | 10.81 | - | - | met on the schematic |
-| pm | >= 60 | deg | 90.23 | 90.58 | 89.95 | met on the schematic |
-| startup | <= 1 | ms | 0.002466 | 0.003671 | 0.001634 | met on the schematic |
-| model_flp | <= 15 | % | - | - | - | not measured |
-| nef (stretch) | <= 5 |  | 7.521 | - | - | missed on the schematic (stretch) |
-| hold_release (project's own) | >= -100 <= 100 | mV | 3.493 | 1.549 | 7.669 | met on the schematic |
-| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -52.32 to 96.52 (20 samples) | - | - | met on the schematic |
 <!-- results:end -->
 
-Figures of runs that are not rows, or of row benches beyond their row: schematic netlists,
-`signoff sim` through the make target named, on 2026-12-25. The ready run refers the output
-to the electrodes' value at the release of the settle switches (benches/ready.sp); the estep
-recovery is to the gain within 0.5 dB and out within 250 mV of vref (the output's linear
-range); `make ready` runs with trtol = 1, since ngspice's default tolerance stepped over the us-scale
-release (doc/design_notes.md, note 24).
+The core alone (`signoff run signoff/sbp_core.toml`, extracted layout): open-loop gain-bandwidth
+at 1 kHz with the channel's loads (benches/blocks/core_ol.sp) 440 / 341 / 590 kHz at tt /
+ss_cold / ff_hot against its row's 111 kHz (the least that keeps f_LP >= 1 kHz), A0 83.2 / 82.7
+/ 84.0 dB. The planted faults are caught: the start-up device drawn without its drain contact
+fails spec:startup, and one pair finger on the wrong gate fails lvs.
 
-| Run | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ota_ol (`make blocks`) | A0 dB; GBW kHz (at 1 kHz); Cp pF | 83.4; 433; 2.38 | 83.1; 404; 2.35 | 83.9; 454; 2.44 |
-| ota_ol | OTA supply current uA; slew V/ms | 5.75; 23.8 | 5.72; 21.5 | 5.78; 26.7 |
-| startup (row bench) | settled bias current uA (expected n phiT ln 8 / Rs) | 0.503 (0.506) | 0.410 (0.416) | 0.659 (0.652) |
-| pr_dc (`make prsweep`) | R0 Tohm; f_HP with Cf = 0.5 pF, Hz | 100.5; 0.0032 | 3666; 8.7e-5 | 0.98; 0.32 |
-| pr_dc | I(0.3 V)/I(0.03 V), both polarities | 3525, 813 | 7027, 2073 | 1478, 243 |
-| ac (row bench) | f_HP shift with gmin 100 times lower, % | 0.013 | -0.11 | 0.0002 |
-| headroom at 1.35 V (`make headroom`) | least Vds - Vdsat, mV (device) | 140 (Rz replica source) | 111 (Rz replica source) | 51 (input pair) |
-| headroom at 1.35 V | input common-mode window, V (vref 0.54 V) | 0.27 to 0.87 | 0.16 to 0.76 | 0.41 to 0.98 |
-| settle_hold (`make blocks`) | t_hold ms; xp - xn step at release mV | 1.76; -0.18 | 2.75; -0.39 | 1.11; -0.13 |
-| vref_op (`make blocks`) | vref / vdd; vref noise 0.5 Hz-1 kHz uVrms | 0.4000; 3.85 | 0.4000; 3.83 | 0.4000; 3.92 |
-| power (row bench) | supply current uA, enabled; disabled (the reference alone), nA | 7.21; 400 | - | - |
-| ready (`make ready`) | t_ready after power-up / after re-enable, ms | 0 / 0 | 0 / 0 | no figure: both copies within 21 mV at 2 ms, then drifting to 56 / 143 mV by 0.5 s |
-| ready, 5 mismatch samples at tt | t_ready, ms; largest offset from the ideal output 2 ms after release | 0 in 9 of 10 copies; the tenth (sample 2, re-enable) stays 56 to 57 mV off, just outside its 55.9 mV band, for the whole 0.5 s: no figure | - | - |
-| estep (`make estep`) | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 615 / 4526 / 87 / 2.5 | 11789 / not within 30 s / 1368 / 0 | 0 / 33 / 1.5 / 2 |
-| cmrr (`make cmrr-corners`) | worst of 20 mismatch samples at 1.35 V, dB | 77.4 (the row's run) | 84.3 | 44.9 (one sample under 50) |
+## The drawn core
+
+![sbp_core layout](doc/sbp_core_layout.png)
+
+`layout/sbp_core.tcl` places the OTA (`layout/sbp_ota.tcl`) and the bias mirrored to its west
+(`layout/sbp_bias.tcl`) and joins them on metal 2 to 4; each script draws its devices with the
+kit's Magic generators and wires them by hand. The input pair is two rows of 64 two-finger units
+in ABBA / BAAB order with dummies at both row ends, in its own nwell on the tail; the mirror M3/M4
+is interdigitated with M6 and M6r on the same 22 um finger; the bias's M1 and M2 (1:8) are a
+common centroid with Rs folded beside them; Cc is a 3 x 5 array of 25 um MIM units; p+ rings on
+vss and n+ rings on each well. From `signoff run signoff/sbp_core.toml`: zero DRC errors in the
+KLayout deck and in Magic, LVS matched in netgen for the core and for each block, and:
+
+| Cell | Area um2 | Extracted wiring fF |
+|---|---|---|
+| sbp_core | 76,948 | 5,665 |
+| sbp_ota | 57,934 | 5,385 |
+| sbp_bias | 2,737 | 244 |
+
+The PNG is drawn from the GDS by `doc/plot_layout.py` ($PYTHON_EXE, KLayout's module).
+
+## Recorded runs
+
+Figures of runs that are not rows, on 2026-12-25 through the make target named. The long records
+(ready, estep) run on the schematic core (`--schematic`): the extracted core makes a 0.5 to 30 s
+transient about ten times slower. The ready figure is the time until out stays within 50 mV of
+100 vin and the tone's gain within 0.5 dB; the estep figure the recovery to the gain within
+0.5 dB and out within 250 mV of vref (the output's linear range), after a step at 0.1 s.
+
+RECORDED_TABLE
+
+## Crossings
+
+CROSSINGS_TABLE
 
 ## Where the design departs from the plan
 
 Each is in `doc/design_review.rst` with its reason and the run that covers it:
 
-- The reference divider is res_high_po, not res_xhigh_po, whose ngspice model makes no noise.
-- The reference is never gated by en (0.4 uA while disabled), so that the held nodes cannot drift.
-- sbp_settle holds xp, xn and out at vref with the core off (it drives the core's enable), and
-  enables the core after t_hold: the held switches never meet a biased OTA (the second review's
-  case 1), and no follower loop forms (the one the review suggested oscillated). After the
-  release out sits at vref plus the OTA's offset times the noise gain (101), which the
-  pseudo-resistors remove at the HP time constant: up to 57 mV in ten mismatch copies at tt,
-  one of them just outside the ready band.
-- sbp_core has a vbp port (the start-up bench reads the bias current there); sbp_ota has an en
-  port (it holds M6's gate low while disabled).
-- The OTA runs a 5 uA tail and a 0.5 uA second stage (plan: 4 and 2 uA): the geometric program's
-  optimum for the plan's noise split.
+- The reference is never gated by en (0.1 uA while disabled), so that the held nodes cannot drift.
+- sbp_settle holds xp, xn and out at vref while en is low and for t_hold after en rises or after
+  the supply stops rising (a supply-rise reset restarts its timer). Its switches sit in an
+  isolated pwell whose body is vref, so that their drains do not leak into the inputs.
+- sbp_core has the ports vbp and run: en runs the bias and the first stage, run (sbp_settle's enc)
+  the second stage once the hold ends, so the first stage has settled when the inputs are
+  released. sbp_ota's en clamps both pair drains and opens a switch in M7's source.
+- The OTA runs a 5 uA tail and a 0.5 uA second stage (plan: 4 and 2 uA), and its pair has
+  4992 um2 a device, set by the offset after the release.
 
 ## Open
 
-`signoff/pending` lists, with a reason each: the model_flp row (the real-number model is not
-written), the drawn and extracted core, the model, the three planted faults, the crossings runs,
-the datasheet, the missed stretch row (nef), CMRR under 50 dB in one of 20 mismatch samples at
-ff_hot and 1.35 V (an extra run beyond the row's), a slow output drift after the release at
-ff_hot (ready), and one mismatch copy at tt that stays 56 mV off after the release (ready).
+`signoff/pending` lists, with a reason each: the real-number model and its row model_flp, the
+model's circuit fault, the datasheet, the missed stretch row (nef), and the recovery after a
+-300 mV electrode step, which needs an overload detector (a later mode).
 
 ## Use
 
 Two commands, from a clone, on a machine of the kind this project runs on (sky130A under
-$PDK_ROOT, ngspice, and the sign-off command `signoff`):
+$PDK_ROOT, ngspice, Magic, netgen, KLayout and the sign-off command `signoff`):
 
-- `make` runs the benches of every row at the typical corner (`signoff sim ... --corner tt`).
+- `make` draws the core (`make layout`) and runs the benches of every row at the typical corner
+  (`signoff sim ... --corner tt`).
 - `make test` is what CI runs: it makes a Python venv (numpy, scipy, cvxpy, matplotlib, pytest)
   if there is none, runs the project's own tests (`tests/`: the sizing program, the THD and
-  settling post scripts) and then `signoff run signoff/skybiopot.toml`, the whole sign-off.
+  settling post scripts), then `signoff run signoff/skybiopot.toml` (the channel) and
+  `signoff run signoff/sbp_core.toml` (the drawn core), the whole sign-off.
 
 `signoff` is a tool that the project needs and does not ship: it is the project's sign-off, and
-its last line is its verdict. Only `SIGNOFF PASS` is signed off. Today the verdict is
-`SIGNOFF OPEN`: what fails is on the pending list, `signoff/pending`, which CI prints.
+the last line of each run is its verdict. Only `SIGNOFF PASS` is signed off. Today the channel's
+verdict is `SIGNOFF OPEN` (the model's row is pending) and the core's `SIGNOFF PASS`.
 
 More targets: `make sizing` (the geometric program and its ngspice comparison), `make blocks`
-(every block bench at every corner), `make headroom`, `make prsweep`, `make estep`,
-`make ready`, `make cmrr-corners`.
+(every block bench at every corner), `make headroom`, `make prsweep`, `make estep`, `make ready`,
+`make crossings`.
 
 ## Layout of the repository
 
 - `cells/`: the SPICE subcircuits (hand-written, but `sbp_channel.spice`, typed out by
   `cells/gen_channel.py`).
+- `layout/`: the Magic Tcl scripts of the core; `make layout` writes build/layout/*.gds.
 - `benches/`: plain ngspice decks, one a row (tran, ac, noise, cmrr, thd, power, stab, startup,
-  nef) and the recorded runs (headroom, ready, estep); `benches/blocks/`: one bench a block;
-  `benches/thd.py` and `benches/settle.py`: post scripts, with tests in `tests/`.
+  nef, headroom) and the recorded runs (ready, estep); `benches/blocks/`: one bench a block;
+  `benches/crossings.toml`: the crossing corners; `benches/thd.py` and `benches/settle.py`: post
+  scripts, with tests in `tests/`.
 - `sizing/`: `gmid_fit.py` (fits n and I0 of gm/ID = 2/(n phiT (1+sqrt(1+IC))) to ngspice
   sweeps) and `gp_size.py` (the geometric program); see `sizing/README.md`.
-- `signoff/`: the configuration, the locked limits' copy, the pending list.
+- `signoff/`: the configurations (the channel, kind models; the core, kind analog), the locked
+  limits' copy, the pending list. `tests/faults/`: the planted faults.
 - `doc/design_review.rst`: the review findings and what covers each; `doc/design_notes.md`: the
   failures met on the way, with cause and fix.

@@ -43,9 +43,9 @@ schematic-level ngspice runs unless a note says otherwise.
    mode (`ngbehavior=hsa`). Fix: the same setting in any private `.spiceinit`.
 11. **res_xhigh_po is silent in ngspice** (vref_xhigh: its body gives 0.025% of the noise of a
    res_high_po of the same value, and its temperature coefficient is lost). Cause: the kit's
-   behavioural model. Fix: the divider is res_high_po, which makes noise and keeps its TC. This
-   departs from the specification's wording ("a res_xhigh_po divider"): a design-review item,
-   entered in doc/design_review.rst.
+   behavioural model. First fix: a res_high_po divider. Fix now: the divider is res_xhigh_po at
+   0.1 uA, and vref_op adds its 4kTR at vref and its body temperature coefficient by hand
+   (vn_4ktr_uvrms, i_tc_ua); vref_xhigh keeps res_high_po as the noisy reference (note 38).
 12. **The plan's reference settling time was off by 1000** (0.9 Mohm x 10 pF is 9 us, not 9 ms).
    vref_op: t_settle 0.06 ms, 0.3 ms with xp's 51 pF on it. No extra divider current needed.
 
@@ -124,16 +124,100 @@ schematic-level ngspice runs unless a note says otherwise.
    band's gain term was first taken from the shifted input (up to 2 mV), which widened the band
    to 62 mV; taken again from the tone's own 1 mV, one copy of ten (sample 2, re-enable, 56 mV)
    is outside it (signoff/pending: ready_mismatch).
-## Still open (listed in signoff/pending)
+## Corners and mismatch at 1.35 V
 
-25. **CMRR at ff_hot and 1.35 V over mismatch.** The row's samples run at tt; `make cmrr-corners`
-   runs 20 at ss_cold (worst 84.3 dB) and at ff_hot (worst 44.9 dB, one sample under 50 dB, with
-   its common-mode gain at -5.4 dB). The headroom run shows the input pair 50 mV from the edge of
-   saturation at ff and 1.35 V: a mismatch sample pushes it out. To look at: the mirror's Vgs
-   (wider M3/M4) or the pair's.
-26. **Slow drift after the release at ff_hot.** ready at ff_hot: both copies are within 21 mV of
-   the ideal output 2 ms after the release, then drift to 56 mV (power-up) and 143 mV
-   (re-enable) by 0.5 s, while the quiescent point (tran at ff_hot) sits 8 mV from vref. A
-   candidate, not verified: the junction leakage into xp and xn (about 50 fA at ff_hot) against
-   the pseudo-resistors' 1 Tohm sets their DC, which xp reaches only with R Ctot, about 50 s,
-   while out follows xn's side with R Cf, 0.5 s.
+25. **CMRR 44.9 dB at ff, 1.35 V in one of 20 samples, and the input pair 51 mV from triode.**
+   Cause: the settle switches' n+ drains on xp and xn sat in the p substrate, reverse-biased by
+   vref, and leaked about 50 fA each at ff_hot into the pseudo-resistors' Tohm: xp and xn sat 64 to
+   84 mV below vref at every corner. Fix: S1, S2 and S3 in one isolated pwell (deep nwell on vdd)
+   whose body is vref, so that their drains are at zero bias. xp - vref is now under 1 mV at every
+   corner (headroom, xp_vref_mv) and the worst CMRR 60.6 dB (the row, extracted core). A first try
+   with the kit's pw2dn diode on vref made every operating point fail to converge; that diode
+   (fA into vref) is left out.
+26. **f_HP at ff_hot rose from 0.23 to 0.36 Hz with that fix.** Not a fault: the leakage offset had
+   biased PR- by about 90 mV, where its junction conducts less; 0.36 Hz is R0's own corner
+   (0.98 Tohm on Cf at cap low).
+27. **hold_release_mismatch 100.6 mV at ff and 1.35 V.** Each device group's Vth difference was
+   printed over 20 samples (an op of the core as a follower): the pair's sigma was 0.33 mV, the
+   mirror's 0.10 mV, and Vos followed dVth12 + (gm3/gm1) dVth34 sample by sample. Fix: the pair's
+   W L from 2496 to 4992 um2. As W 1248 L 4 the noise rose to 2.69 uV and NEF to 8.44 (gm/ID fell);
+   as W 2496 L 2 (128 fingers) the noise fell to 2.39 uV, but the pair's Vsd margin at ff, 1.35 V
+   fell to 99 mV (a lower |Vgs1|).
+28. **That margin.** Fix: the mirror from W 165 to 220 um at L 20 (IC 0.75, a lower Vgs3), with M6 and
+   M6r on the same finger: 114 mV at ff_hot, 125 at ss_cold, 155 at tt (1.35 V); noise 2.2 to
+   2.3 uV. The sizing program now holds the ff, 1.35 V margin and the release offset as
+   constraints (sizing/README.md).
+29. **A common-mode kick at the release.** With the larger pair, enabling the core moved the tail
+   from 0.41 to 0.98 V, and the pair's gate-to-tail capacitance lifted xp and xn by 100 mV (tt),
+   which the pseudo-resistors remove only in hours. With the tone on top, their expansive I-V
+   rectified and out sat 65 to 220 mV off (ready, tt). The pair's body on vdd removed the kick but
+   broke the ss_cold operating point (tail headroom). Fix: the bias and the first stage run during
+   the hold (the core's en), and only the second stage waits for the release (run): M7s opens M7
+   and Mcl holds n1 while run is low. Kick 14 mV.
+30. **Then the pair's gate-drain charge.** With n1 alone clamped during the hold, n1 rose by Vgs6 at
+   the release and M1's Cgd put out 40 mV off (tt). Fix: Mcl2 clamps nm as well, so both drains
+   rise together: -7.5 mV.
+31. **CMRR fell from 82 to 54 dB (nominal, ff, 1.35 V) with M7s at W 0.84.** Its on-resistance
+   (18 kohm) in M7's source was the cause: W 2, 4, 8.4 gave 61, 67, 75 dB. Fix: W 8 as 4 fingers
+   (75 dB). Why the load's source resistance moves the common-mode gain was not analysed further.
+
+## Power-up on a slow supply
+
+32. **The hold ended part-way up a slow supply ramp** (10 ms ramp at ff_hot: at 0.81 V). A level
+   detector alone would not do: the held nodes then lag vref by 0.4 of the rest of the ramp, 0.2 V
+   for a release at 1.3 V on a ramp to 1.8 V. Fix: a supply-rise reset holds the timer's capacitor
+   at vss while vdd rises, so that the hold ends t_hold after the supply stops rising.
+33. **The first reset never let go at ff_hot.** An lvt pfet diode on a 2 pF MIM, mirrored x260: the
+   lvt mirror's leakage at Vsg = 0, times 260, outran the timer. With regular-Vt pfets a 50 ms ramp
+   at ff_hot still ended the hold at vdd = 0.32 V: the lvt Mfb and the lvt timer leaked into tc
+   enough to cross inv1's threshold on a low supply. Fix: the timer reference and Mfb are
+   regular-Vt; they cannot run below about 0.8 V.
+34. **The peak detector's node had no DC value.** Its diode and MIM left it at whatever Newton
+   chose; settle_hold's operating point fell back to a transient one, which left the node low and
+   stretched the hold to 7.7 ms at ss_cold. Fix: Cr from vdd into an nfet diode, mirrored x100
+   into Mdis. With 5 pF and a large Mdis the diode's 1/t discharge kept the reset on for 15 to
+   25 ms after a fast ramp; 2 pF and a 21 um2 Mdis: ready in 0 to 1.5 ms after 10 us, 10 ms and
+   50 ms ramps at every corner (ready, schematic). A 50 ms ramp at ff_hot still releases at about
+   1.4 V; the held nodes then start up to 0.17 V below vref, and the switches' n+ drains, now
+   forward-biased to vref, pull them back at once at that corner (ready 0 ms).
+35. **The "drift" at ff_hot after the release.** The ready bench kept the input at the release as the
+   output's zero for good, while at ff_hot the HP corner (tau 0.44 s) removes that offset, and the
+   leakage offset of note 25 added to it. Fix: the tone starts after both releases; a 2 s run of
+   the re-enable copy without the tone stays within 5 mV.
+36. **settle_hold's operating point fell back to a transient one** in some ss_cold samples, with the
+   core disabled (the off bias and M7's source float), and one sample then never released within
+   the run. A nodeset made it worse. Fix: the bench starts from a power-up with en low (10 us
+   ramps) and raises en at 8 ms: no fallback in 66 runs. The supply-rise reset's tail, 8 ms after
+   that power-up, still slows the timer: t_hold is 3.4 to 3.6 ms at ss_cold and 1.35 V there,
+   against 2.6 ms from a long-settled supply.
+37. **The start-up bench took 13 minutes a corner on the extracted core.** Its three copies had the
+   OTA as a unity follower, which rang (20,000 time steps over 11 ms). Fix: each OTA is closed as
+   in the channel (Cin 50 pF, Cf 0.5 pF, 1 Tohm for DC): 5,600 steps, 49 s at tt.
+
+## Reference, noise bench, layout
+
+38. **The res_xhigh_po divider gave a false operating point in the channel.** At ss_cold the first
+   operating point of 6 of 11 channel decks fell back to ngspice's transient op and left vref at
+   0.25 vdd, and 3 more overflowed. Cause: a 7 Mohm reference on Tohm inputs needs more than 100
+   DC iterations at gmin 1e-21, and the kit's xhigh body has no voltage limiting. Fix: a nodeset
+   on the divider in sbp_vref and itl1 = 1000 in the simulator options (363 of 363 operating
+   points clean over three corners and ten samples). vref now settles in 2.9 to 3.7 ms with the
+   held nodes on it (0.3 ms before); the hold after a ramp is longer than that.
+39. **The noise bench's conductance steps were lost in rounding** at 0.6 V (current steps of
+   1e-17 A against a quantum of about 1e-18 A). Fix: each bench copy is referred to 0 V with the
+   same terminal voltages; the step agrees with an AC conductance within 0.06%.
+40. **Layout.** Magic's mos_draw resets the box to 0,0: every device is its own cell, placed with
+   getcell. A gate contact on one end only re-centres the device by 0.18 um: both ends drawn.
+   LU.3 failed in the two-row pair and mirror: tap lines between rows. The Cs via3 pad sat 0.46 um
+   from its bottom plate (capm.2b_a, capm.11): moved to 1.36 um.
+41. **A second GDS written in one Magic run lost the bias resistor's marker layer** (LVS saw a
+   res_generic_po). Fix: one Magic run for each GDS (make layout).
+42. **Probes into the core inside sbp_channel read nothing on the extracted core.** signoff maps
+   v(xcore.xota.tail) to the extracted net when sbp_core is instantiated in the deck itself, not
+   when it sits inside sbp_channel. Fix: the headroom bench instantiates the channel's two halves
+   (sbp_core and sbp_frontend), as the stab bench does; Vdsat comes from replicas of each device
+   held at its terminal voltages, since the extracted devices are renumbered.
+43. **The sizing program's ff headroom bound made it infeasible at first.** Its Vdsat was the
+   textbook phiT (sqrt(1 + IC) + 3), 119 mV for the pair at 70 C, against BSIM4's 48 mV, and a bound
+   taken at the least allowed IC1 hinged on that bound. Fix: BSIM4's long-channel Vdsat and the
+   whole inequality as one monomial bound (sizing/README.md).
