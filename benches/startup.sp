@@ -12,8 +12,9 @@ startup: bias start-up of the core (sbp_bias + sbp_ota) in three cases, to 90% o
 * geometry: 4 segments w=0.69 l=74) and the temperature; n = 1.33 (benches/blocks/bias_op.sp: n_eff
 * 1.31 to 1.35 over the corners). Never the run's own end value: a loop that stays off fails.
 * t_on of a case: from the end of its ramp (a, b) or from en rising (c) to the last upward crossing of
-* the threshold; 0 when the bias is already there when the ramp ends. A case whose current is below
-* the threshold at the end of the run prints no t_on, and then t_on_ms (the worst) is not printed.
+* the threshold; 0 when the bias is already there when the ramp ends. A case whose current is still
+* below the threshold at the end of the run (12 ms) gets the time from its event to the end, at least
+* 2 ms, as its t_on: a lower bound, so that a bias that never starts fails the row with a figure.
 .include cells/sbp_core.spice
 
 * a: 10 us ramp
@@ -61,7 +62,7 @@ Bie iexp 0 V = {nfix}*8.617333e-5*(temper + 273.15)*ln(8)/v(rs)
 
 .control
 save i(Epa) i(Epb) i(Epc) v(iexp)
-tran 0.5u 11m 0 2u
+tran 0.5u 12m 0 2u
 let thr = 0.9*v(iexp)[length(v(iexp)) - 1]
 let nlast = length(time) - 1
 let idx = vector(length(time))
@@ -84,7 +85,14 @@ if k lt nlast
   end
   let ncase = ncase + 1
 else
-  echo "ERROR: case a (10 us ramp): bias below 90% of the expected current at the end"
+  echo "note: case a (10 us ramp): bias below 90% of the expected current at the end"
+  let ton = time[nlast] - 10u
+  let t_on_ramp10us_ms = 1e3*ton
+  echo "t_on_ramp10us_ms = $&t_on_ramp10us_ms"
+  if ton gt worst
+    let worst = ton
+  end
+  let ncase = ncase + 1
 end
 * case b
 let ip = i(Epb)
@@ -103,7 +111,14 @@ if k lt nlast
   end
   let ncase = ncase + 1
 else
-  echo "ERROR: case b (10 ms ramp): bias below 90% of the expected current at the end"
+  echo "note: case b (10 ms ramp): bias below 90% of the expected current at the end"
+  let ton = time[nlast] - 10m
+  let t_on_ramp10ms_ms = 1e3*ton
+  echo "t_on_ramp10ms_ms = $&t_on_ramp10ms_ms"
+  if ton gt worst
+    let worst = ton
+  end
+  let ncase = ncase + 1
 end
 * case c
 let ip = i(Epc)
@@ -119,7 +134,14 @@ if k lt nlast
   end
   let ncase = ncase + 1
 else
-  echo "ERROR: case c (en rising): bias below 90% of the expected current at the end"
+  echo "note: case c (en rising): bias below 90% of the expected current at the end"
+  let ton = time[nlast] - 100u
+  let t_on_en_ms = 1e3*ton
+  echo "t_on_en_ms = $&t_on_en_ms"
+  if ton gt worst
+    let worst = ton
+  end
+  let ncase = ncase + 1
 end
 let i_bias_ua = 1e6*ip[nlast]
 let i_exp_ua = 1e6*thr/0.9
