@@ -48,7 +48,7 @@ XMt14 t14 vt t13 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps
 XMt15 t15 vt t14 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt16 tc vt t15 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Ct: 6 MIM units of 25 x 25 um (1.27 pF each, 7.6 pF), top plate (c0) on tc, bottom plate on vss:
-* t_hold 1.75 / 2.57 / 1.18 ms at tt / ss_cold / ff_hot at 1.35 V, 0.84 to 1.51 ms at 1.8 V
+* t_hold 1.3 to 3.3 ms at 1.35 V, 0.9 to 1.7 ms at 1.8 V over the corners (settle_hold)
 XCt1 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt2 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCt3 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25

@@ -53,8 +53,9 @@ def table(run):
                 note = ", ".join(at)
                 if len({w for _, w, _ in vals}) > 1:
                     lo, hi = min(v for v, _, _ in vals), max(v for v, _, _ in vals)
-                    n = len({w for _, w, _ in vals})
-                    cols.append(f"{fmt(lo)} to {fmt(hi)} ({n} samples{', ' + note if note else ''})")
+                    n = len({w for _, w, _ in vals if "sample" in w})
+                    what = ", ".join(([f"{n} samples"] if n else []) + ([note] if note else []))
+                    cols.append(f"{fmt(lo)} to {fmt(hi)} ({what})")
                 else:
                     cols.append(fmt(vals[0][0]) + (f" ({note})" if note else ""))
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "") + (" (project's own)" if spec.get("own") else "")

@@ -61,6 +61,24 @@ is typed out from that run by `doc/results_table.py` (`make readme-table`); the 
 signoff's own wording, which says "schematic" because the blocks around the core are schematics.
 
 <!-- results:begin -->
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Status (signoff) |
+|---|---|---|---|---|---|---|
+| function_tt | >= 39.5 <= 40.5 | dB | 39.85 | - | - | met on the schematic |
+| function | >= 39.5 <= 40.5 | dB | 39.85 | 39.86 | 39.71 | met on the schematic |
+| gain | >= 39.5 <= 40.5 | dB | 39.86 | 39.86 | 39.86 | met on the schematic |
+| hp_corner | <= 0.5 | Hz | 0.003121 | 8.019e-05 | 0.3632 | met on the schematic |
+| lp_corner | >= 1000 | Hz | 3597 | 2845 | 4653 | met on the schematic |
+| noise | <= 5 | uV | 2.288 | 2.236 | 2.828 | met on the schematic |
+| cmrr | >= 50 | dB | 83.29 to 104.1 (20 samples, vdd=1.35) | 87.44 to 116.7 (20 samples, vdd=1.35) | 60.64 to 101.5 (20 samples, vdd=1.35) | met on the schematic |
+| thd | <= 1 | % | - | 0.06668 to 0.07401 (20 samples) | - | met on the schematic |
+| power | <= 21 | uW | 10.28 | - | - | met on the schematic |
+| pm | >= 60 | deg | 90.19 | 90.41 | 89.98 | met on the schematic |
+| startup | <= 1 | ms | 0.002543 | 0.003833 | 0.001651 | met |
+| model_flp | <= 15 | % | - | - | - | not measured |
+| nef (stretch) | <= 5 |  | 7.056 | - | - | missed on the schematic (stretch) |
+| headroom (project's own) | >= 100 | mV | 155.1 (vdd=1.35) | 122.3 (vdd=1.35) | 114.1 (vdd=1.35) | met on the schematic |
+| hold_release (project's own) | >= -100 <= 100 | mV | -4.067 to -3.151 (vdd=1.35, vdd=1.8) | -3.575 to -2.417 (vdd=1.35, vdd=1.8) | -4.687 to -4.497 (vdd=1.35, vdd=1.8) | met on the schematic |
+| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -61.41 to 41.84 (20 samples, vdd=1.35) | -60.64 to 42.7 (20 samples, vdd=1.35) | -60.75 to 40.31 (20 samples, vdd=1.35) | met on the schematic |
 <!-- results:end -->
 
 The core alone (`signoff run signoff/sbp_core.toml`, extracted layout): open-loop gain-bandwidth
@@ -98,7 +116,31 @@ transient about ten times slower. The ready figure is the time until out stays w
 100 vin and the tone's gain within 0.5 dB; the estep figure the recovery to the gain within
 0.5 dB and out within 250 mV of vref (the output's linear range), after a step at 0.1 s.
 
-RECORDED_TABLE
+| Run (make target) | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ready (`make ready`), schematic core | t_ready after a 10 us / 10 ms / 50 ms supply ramp, ms (release at ms) | 0 / 0 / 1.5 (3.6 / 13.3 / 51.5) | 0 / 0 / 0 (6.9 / 16.6 / 55.5) | 0 / 0 / 0 (1.9 / 11.6 / 38.0) |
+| ready | t_ready after en rises, ms | 0 | 0 | 0 |
+| ready, 5 mismatch samples at tt | t_ready after a 10 us ramp; after en rises, ms | 0 to 4.5; 0 (10 of 10 copies ready) | - | - |
+| estep (`make estep`), schematic core | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 133 / 3065 / 0 / 29 | 2931 / not within 30 s / 179 / 0.5 | 3.5 / 48 / 0.5 / 9.5; at 1.35 V: 6 / 419 / 0 / 0 |
+| headroom (the row's run), extracted core, 1.35 V | least Vds - Vdsat, mV; input window, V; xp - vref, mV | 155; 0.29 to 0.90; 0.01 | 122; 0.17 to 0.79; -0.09 | 114; 0.43 to 1.02; 0.0003 |
+| noise (the row's run), extracted core | simulated + added junction terms = row, uVrms | 2.284 + 0.127 = 2.288 | 2.236 + 0.018 = 2.236 | 2.373 + 1.538 = 2.828 |
+| stab (the row's run), extracted core | phase margin deg; gain margin dB; crossing kHz | 90.2; 40.1; 3.53 | 90.4; 40.3; 2.81 | 90.0; 39.7; 4.56 |
+| power (the row's run), extracted core | supply current uA, enabled; disabled, nA | 6.86; 60 | - | - |
+| ota_ol (`make blocks`), schematic OTA, ideal bias | A0 dB; GBW at 1 kHz, kHz; Cp pF; slew V/ms | 83.2; 458; 4.80; 25.7 | 83.0; 431; 4.74; 22.8 | 83.5; 475; 4.92; 29.2 |
+| bias_op (`make blocks`), schematic | bias current uA (expected n phiT ln 8 / Rs) | 0.503 (0.506) | 0.410 (0.416) | 0.659 (0.652) |
+| pr_dc (`make blocks`) | R0 Tohm; f_HP with Cf 0.5 pF, Hz; I(0.3 V)/I(0.03 V), both polarities | 100; 0.0032; 3525, 813 | 3666; 8.7e-5; 7027, 2073 | 0.98; 0.32; 1478, 243 |
+| vref_op (`make blocks`) | vref / vdd; divider current nA (with the kit's TC by hand); settling with the held nodes, ms | 0.4001; 60; 3.3 | 0.4001; 44; 3.7 | 0.4001; 94; 2.9 |
+| vref_op | the divider's 4kTR at vref by hand, uVrms; input-referred through the channel, nVrms | 9.6; 15 | 9.9; 19 | 9.2; 11 |
+| settle_hold (`make blocks`) at 1.35 V | t_hold ms; xp - xn step at release mV | 2.0; 0.27 | 3.3; 0.04 | 1.3; 0.20 |
+| settle_sw (`make blocks`) | switch on-resistance kohm; static current after the hold, nA | 66; 0.002 | 106; 0.0002 | 43; 0.05 |
+
+The reference's divider noise reaches out and vref alike, so out - vref rejects it: the
+res_high_po divider that the first cut used gave 5.9 / 7.4 / 4.6 nVrms of the input-referred
+total in the noise run's per-generator file, 0.15 to 0.19% of its own noise at vref; ngspice
+leaves res_xhigh_po silent, so that fraction of its 4kTR is the hand term above, negligible in
+quadrature. At ff_hot a 50 ms supply ramp still releases at about 1.4 V and a 10 us ramp before
+vref has settled; the held nodes start up to 0.17 V below vref and the switches' drains, then
+forward-biased to their pwell on vref, pull them back at once at that corner (ready 0 ms).
 
 ## Crossings
 
