@@ -86,9 +86,10 @@ ready: cells/sbp_channel.spice
 # listed, and the rest still run.
 CROSSINGS := ff_hot_lv ss_hot ff_cold ff_cold_lv ss_rc_low ff_rc_high
 crossings: cells/sbp_channel.spice $(LAYOUT_GDS)
-	@for c in $(CROSSINGS); do for b in ota_ol bias_op pr_dc vref_op settle_hold ac noise stab startup tran headroom; do \
-	  o=""; [ $$b = headroom ] && o="--schematic"; \
-	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 $$o --out build/signoff/crossings/$$b.$$c || echo "crossings: $$b at $$c failed"; done; done
+	@for c in $(CROSSINGS); do for b in ota_ol bias_op pr_dc vref_op settle_hold settle_sw ac noise stab startup tran headroom; do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/signoff/crossings/$$b.$$c || echo "crossings: $$b at $$c failed"; done; done
+	@for c in $(CROSSINGS); do signoff sim benches/crossings.toml ready --corner $$c --samples 0 --schematic \
+	  --out build/signoff/crossings/ready.$$c || echo "crossings: ready at $$c failed"; done
 
 # The README's results table, typed out from the last `signoff run` (doc/results_table.py).
 readme-table:

@@ -144,7 +144,27 @@ forward-biased to their pwell on vref, pull them back at once at that corner (re
 
 ## Crossings
 
-CROSSINGS_TABLE
+`make crossings` (benches/crossings.toml: the locked corners' configuration plus six crossing
+corners) on 2026-12-25: the channel's row benches on the extracted core, the block benches on the
+schematic, ready on the schematic core; headroom and settle_hold run at their rows' supplies
+(1.35 V; 1.35 and 1.8 V), so ff_hot_lv repeats ff_hot there and ff_cold repeats ff_cold_lv.
+
+| Corner | gain dB | f_hp Hz | f_lp Hz | noise uV | pm deg | t_on us | tran dB | headroom mV | hold_release mV | t_ready up / en ms |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lv (ff, 1.35 V, 70 C) | 39.78 | 0.36 | 4180 | 2.84 | 90.7 | 2.4 | 39.64 | 114 | -4.7 / -4.5 | - |
+| ss_hot (ss, 1.8 V, 70 C) | 39.88 | 0.28 | 3059 | 2.65 | 90.1 | 2.4 | 39.75 | 176 | -3.2 / -4.1 | 0 / 0 |
+| ff_cold (ff, 1.8 V, 0 C) | 39.85 | 1.0e-4 | 4537 | 2.25 | 90.1 | 1.7 | 39.85 | 141 | -3.3 / -4.2 | - |
+| ff_cold_lv (ff, 1.35 V, 0 C) | 39.83 | 1.0e-4 | 4306 | 2.27 | 90.3 | 2.5 | 39.83 | 141 | -3.3 / -4.2 | - |
+| ss_rc_low (ss, 1.35 V, 0 C, res and cap low) | 39.84 | 9.7e-5 | 4494 | 2.22 | 90.3 | 3.4 | 39.84 | **79** | -2.6 / -3.6 | 0 / 1.75 |
+| ff_rc_high (ff, 1.8 V, 70 C, res and cap high) | 39.87 | 0.28 | 2942 | 2.70 | 90.1 | 1.8 | 39.75 | 115 | -4.5 / -4.6 | 0 / 0 |
+
+Every block works at every crossing (ota_ol A0 77 to 84 dB, bias within 3.3% of n phiT ln 8 / Rs,
+pseudo-resistor ratios >= 156, vref / vdd 0.4001, t_hold 0.9 to 2.4 ms). One project row misses:
+the headroom margin at ss_rc_low is 79 mV (extracted; 81 mV schematic) against 100, at M5r, the Rz
+replica's current source, which carries 35% more current there (low res) on slow, cold
+thresholds; the loop is unaffected (pm 90.3 deg). It stands in signoff/pending. At the cold
+corners the ac bench's f_hp moves by up to 4.9% when gmin falls 100 times; f_hp is there 1e-4 Hz
+and the sweep has 6% between points.
 
 ## Where the design departs from the plan
 
@@ -163,8 +183,9 @@ Each is in `doc/design_review.rst` with its reason and the run that covers it:
 ## Open
 
 `signoff/pending` lists, with a reason each: the real-number model and its row model_flp, the
-model's circuit fault, the datasheet, the missed stretch row (nef), and the recovery after a
--300 mV electrode step, which needs an overload detector (a later mode).
+model's circuit fault, the datasheet, the missed stretch row (nef), the headroom margin at the
+ss_rc_low crossing, and the recovery after a -300 mV electrode step, which needs an overload
+detector (a later mode).
 
 ## Use
 

@@ -221,3 +221,13 @@ schematic-level ngspice runs unless a note says otherwise.
    textbook phiT (sqrt(1 + IC) + 3), 119 mV for the pair at 70 C, against BSIM4's 48 mV, and a bound
    taken at the least allowed IC1 hinged on that bound. Fix: BSIM4's long-channel Vdsat and the
    whole inequality as one monomial bound (sizing/README.md).
+
+## Crossings
+
+44. **The headroom margin misses at ss, 1.35 V, 0 C with res and cap low** (make crossings: 79 mV
+   on the extracted core against the project's 100 mV). The limiting device is M5r, the Rz
+   replica's current source: with low res the bias current is 35% above ss_cold's, so the replica
+   stack (M6r and Rd diodes) sits higher, on slow, cold thresholds. M5r is still saturated and the
+   loop's margin is 90.3 degrees there. The mend (Rd and Rz three times wider, which keeps Rz at
+   1/gm6 in weak inversion and lowers the stack by about 30 mV) changes the drawn OTA and is not
+   done yet; listed in signoff/pending.
