@@ -36,10 +36,11 @@ XCc13 nz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCc14 nz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * nulling resistor: lvt in triode, W/L 1.2x its replica Rd, so Rz ~ 1/gm6 at every corner
-XRz nz vgr n1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-* Rz gate replica: 1 unit (0.25 uA) into Rd (IC 0.5) on M6r (one M6 finger: Vgs = Vgs6)
+XRz nz vgr n1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+* Rz gate replica: 1 unit (0.25 uA) into Rd (IC 0.16, low so that the stack top leaves M5r
+* 120 mV at ss, 1.35 V, 0 C with low res) on M6r (one M6 finger: Vgs = Vgs6)
 XM5r vgr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRd vgr vgr nr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XRd vgr vgr nr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
 XM6r nr nr vss vss sky130_fd_pr__nfet_01v8 w=22 l=20 nf=1 ad=6.38 as=6.38 pd=44.77 ps=44.77
 
 * second-stage enable

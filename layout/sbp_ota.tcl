@@ -280,12 +280,12 @@ proc nmos {} {
 proc small {} {
     variable x0; variable xl; variable xr; variable ys; variable yn0; variable yn1
     set pz 4.29
-    set cz [devcell rz nfet_01v8_lvt w 2 l 4 nf 6]
-    set cd [devcell rd nfet_01v8_lvt w 2 l 4 nf 5]
+    set cz [devcell rz nfet_01v8_lvt w 6 l 4 nf 6]
+    set cd [devcell rd nfet_01v8_lvt w 6 l 4 nf 5]
     set cc [devcell cl nfet_01v8 w 0.42 l 1 nf 2]
     set ce [devcell en nfet_01v8 w 0.42 l 0.5 nf 1]
     set t [tracks $ys {n1 {-3.4 -2.4} nz {-4.9 -3.9} nr {-6.4 -5.4} enb {-7.9 -6.9} nm {-9.4 -8.4}
-                       vss {-10.9 -9.9} vgr {2.3 3.1} enbg {3.6 4.4} eng {4.9 5.7}}]
+                       vss {-10.9 -9.9} vgr {4.3 5.1} enbg {5.6 6.4} eng {6.9 7.7}}]
     set xz [expr {$x0 + 200}]
     set xd [expr {$x0 + 230}]
     set xc [expr {$x0 + 250}]
@@ -293,18 +293,18 @@ proc small {} {
     # Rz: n1 nz n1 ..., gates vgr
     place $cz $xz $ys
     for {set k 0} {$k <= 6} {incr k} {
-        ext $xz+($k-3)*$pz $ys-0.9 {*}[dict get $t [expr {$k % 2 ? "nz" : "n1"}]]
+        ext $xz+($k-3)*$pz $ys-2.9 {*}[dict get $t [expr {$k % 2 ? "nz" : "n1"}]]
     }
-    for {set j 0} {$j < 6} {incr j} {gcon $xz+($j-2.5)*$pz $ys+1.275 2}
+    for {set j 0} {$j < 6} {incr j} {gcon $xz+($j-2.5)*$pz $ys+3.275 2}
     # Rd: vgr nr vgr ..., drains up to its gate strip
     place $cd $xd $ys
     for {set k 0} {$k <= 5} {incr k} {
         set x [expr {$xd + ($k - 2.5) * $pz}]
-        if {$k % 2} {ext $x $ys-0.9 {*}[dict get $t nr]} else {rect m1 $x-0.115 $ys+0.9 $x+0.115 $ys+1.3}
+        if {$k % 2} {ext $x $ys-2.9 {*}[dict get $t nr]} else {rect m1 $x-0.115 $ys+2.9 $x+0.115 $ys+3.3}
     }
-    for {set j 0} {$j < 5} {incr j} {gcon $xd+($j-2)*$pz $ys+1.275 2}
-    rect m1 $xz-2.5*$pz-1 $ys+1.16 $xd+2*$pz+1 $ys+1.9
-    ext $xd+2*$pz $ys+1.5 {*}[dict get $t vgr]
+    for {set j 0} {$j < 5} {incr j} {gcon $xd+($j-2)*$pz $ys+3.275 2}
+    rect m1 $xz-2.5*$pz-1 $ys+3.16 $xd+2*$pz+1 $ys+3.9
+    ext $xd+2*$pz $ys+3.5 {*}[dict get $t vgr]
     # Mcl | Mcl2: n1 vss nm, gates enb
     place $cc $xc $ys
     ext $xc-1.29 $ys-0.15 {*}[dict get $t n1]

@@ -56,7 +56,7 @@ SPEC = dict(
     headroom_ff_margin_v=0.1,  # pair Vsd - Vdsat1 >= this, ff_hot at VDD_LOW
     offset_sigma_max_mv=30.0,  # release offset at the output, 1 sigma: 100 mV is 3.3 sigma
     unit_ua=0.25,              # PMOS unit current from vbp
-    ic_rd=0.5,                 # Rz replica diode (nfet_01v8_lvt) IC at 0.25 uA
+    ic_rd=0.16,                # Rz replica diode (nfet_01v8_lvt) IC at 0.25 uA, W 30 L 4
 )
 # Noise budget split (uVrms at the OTA input, 0.5 Hz-1 kHz) that sets the spot-density limits.
 BUDGET = dict(pair_th=0.9, pair_fl=0.7, mirror_th=0.9, mirror_fl=1.79, second=0.3)

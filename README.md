@@ -66,19 +66,19 @@ signoff's own wording, which says "schematic" because the blocks around the core
 | function_tt | >= 39.5 <= 40.5 | dB | 39.85 | - | - | met on the schematic |
 | function | >= 39.5 <= 40.5 | dB | 39.85 | 39.86 | 39.71 | met on the schematic |
 | gain | >= 39.5 <= 40.5 | dB | 39.86 | 39.86 | 39.86 | met on the schematic |
-| hp_corner | <= 0.5 | Hz | 0.003121 | 8.019e-05 | 0.3632 | met on the schematic |
-| lp_corner | >= 1000 | Hz | 3597 | 2845 | 4653 | met on the schematic |
+| hp_corner | <= 0.5 | Hz | 0.003123 | 7.71e-05 | 0.3632 | met on the schematic |
+| lp_corner | >= 1000 | Hz | 3624 | 2867 | 4691 | met on the schematic |
 | noise | <= 5 | uV | 2.288 | 2.236 | 2.828 | met on the schematic |
-| cmrr | >= 50 | dB | 83.29 to 104.1 (20 samples, vdd=1.35) | 87.44 to 116.7 (20 samples, vdd=1.35) | 60.64 to 101.5 (20 samples, vdd=1.35) | met on the schematic |
-| thd | <= 1 | % | - | 0.06668 to 0.07401 (20 samples) | - | met on the schematic |
-| power | <= 21 | uW | 10.28 | - | - | met on the schematic |
-| pm | >= 60 | deg | 90.19 | 90.41 | 89.98 | met on the schematic |
-| startup | <= 1 | ms | 0.002543 | 0.003833 | 0.001651 | met |
+| cmrr | >= 50 | dB | 85.27 to 122.4 (20 samples, vdd=1.35) | 88.34 to 103.6 (20 samples, vdd=1.35) | 62.55 to 95.74 (20 samples, vdd=1.35) | met on the schematic |
+| thd | <= 1 | % | - | 0.06751 to 0.07445 (20 samples) | - | met on the schematic |
+| power | <= 21 | uW | 10.29 | - | - | met on the schematic |
+| pm | >= 60 | deg | 89.77 | 89.97 | 89.52 | met on the schematic |
+| startup | <= 1 | ms | 0.002542 | 0.003822 | 0.001651 | met |
 | model_flp | <= 15 | % | - | - | - | not measured |
 | nef (stretch) | <= 5 |  | 7.056 | - | - | missed on the schematic (stretch) |
-| headroom (project's own) | >= 100 | mV | 155.1 (vdd=1.35) | 122.3 (vdd=1.35) | 114.1 (vdd=1.35) | met on the schematic |
-| hold_release (project's own) | >= -100 <= 100 | mV | -4.067 to -3.151 (vdd=1.35, vdd=1.8) | -3.575 to -2.417 (vdd=1.35, vdd=1.8) | -4.687 to -4.497 (vdd=1.35, vdd=1.8) | met on the schematic |
-| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -61.41 to 41.84 (20 samples, vdd=1.35) | -60.64 to 42.7 (20 samples, vdd=1.35) | -60.75 to 40.31 (20 samples, vdd=1.35) | met on the schematic |
+| headroom (project's own) | >= 100 | mV | 209.7 (vdd=1.35) | 175 (vdd=1.35) | 114.1 (vdd=1.35) | met on the schematic |
+| hold_release (project's own) | >= -100 <= 100 | mV | -4.067 to -3.148 (vdd=1.35, vdd=1.8) | -3.588 to -2.413 (vdd=1.35, vdd=1.8) | -4.678 to -4.492 (vdd=1.35, vdd=1.8) | met on the schematic |
+| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -68.62 to 23.21 (20 samples, vdd=1.35) | -68.07 to 24.11 (20 samples, vdd=1.35) | -70.53 to 20.24 (20 samples, vdd=1.35) | met on the schematic |
 <!-- results:end -->
 
 The core alone (`signoff run signoff/sbp_core.toml`, extracted layout): open-loop gain-bandwidth
@@ -102,8 +102,8 @@ KLayout deck and in Magic, LVS matched in netgen for the core and for each block
 
 | Cell | Area um2 | Extracted wiring fF |
 |---|---|---|
-| sbp_core | 76,948 | 5,665 |
-| sbp_ota | 57,934 | 5,385 |
+| sbp_core | 76,948 | 5,673 |
+| sbp_ota | 57,934 | 5,401 |
 | sbp_bias | 2,737 | 244 |
 
 The PNG is drawn from the GDS by `doc/plot_layout.py` ($PYTHON_EXE, KLayout's module).
@@ -115,6 +115,9 @@ Figures of runs that are not rows, on 2026-12-25 through the make target named. 
 transient about ten times slower. The ready figure is the time until out stays within 50 mV of
 100 vin and the tone's gain within 0.5 dB; the estep figure the recovery to the gain within
 0.5 dB and out within 250 mV of vref (the output's linear range), after a step at 0.1 s.
+ready, estep and the block benches ran before Rd and Rz were widened (note 44 of
+doc/design_notes.md, the last change, which touched only the nulling resistor and its replica);
+the rows' runs (the extracted core's headroom, noise, stab, power) are from after it.
 
 | Run (make target) | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -122,9 +125,9 @@ transient about ten times slower. The ready figure is the time until out stays w
 | ready | t_ready after en rises, ms | 0 | 0 | 0 |
 | ready, 5 mismatch samples at tt | t_ready after a 10 us ramp; after en rises, ms | 0 to 4.5; 0 (10 of 10 copies ready) | - | - |
 | estep (`make estep`), schematic core | recovery, ms, for +0.3 / -0.3 V on elec+, +0.3 / -0.3 V on elec- | 133 / 3065 / 0 / 29 | 2931 / not within 30 s / 179 / 0.5 | 3.5 / 48 / 0.5 / 9.5; at 1.35 V: 6 / 419 / 0 / 0 |
-| headroom (the row's run), extracted core, 1.35 V | least Vds - Vdsat, mV; input window, V; xp - vref, mV | 155; 0.29 to 0.90; 0.01 | 122; 0.17 to 0.79; -0.09 | 114; 0.43 to 1.02; 0.0003 |
-| noise (the row's run), extracted core | simulated + added junction terms = row, uVrms | 2.284 + 0.127 = 2.288 | 2.236 + 0.018 = 2.236 | 2.373 + 1.538 = 2.828 |
-| stab (the row's run), extracted core | phase margin deg; gain margin dB; crossing kHz | 90.2; 40.1; 3.53 | 90.4; 40.3; 2.81 | 90.0; 39.7; 4.56 |
+| headroom (the row's run), extracted core, 1.35 V | least Vds - Vdsat, mV; input window, V; xp - vref, mV | 210; 0.29 to 0.90; 0.02 | 175; 0.17 to 0.79; -0.10 | 114; 0.43 to 1.02; 0.00004 |
+| noise (the row's run), extracted core | simulated and added junction terms (in quadrature), row; uVrms | 2.284, 0.127; 2.288 | 2.236, 0.018; 2.236 | 2.373, 1.538; 2.828 |
+| stab (the row's run), extracted core | phase margin deg; gain margin dB; crossing kHz | 89.8; 41.5; 3.53 | 90.0; 42.0; 2.81 | 89.5; 41.0; 4.56 |
 | power (the row's run), extracted core | supply current uA, enabled; disabled, nA | 6.86; 60 | - | - |
 | ota_ol (`make blocks`), schematic OTA, ideal bias | A0 dB; GBW at 1 kHz, kHz; Cp pF; slew V/ms | 83.2; 458; 4.80; 25.7 | 83.0; 431; 4.74; 22.8 | 83.5; 475; 4.92; 29.2 |
 | bias_op (`make blocks`), schematic | bias current uA (expected n phiT ln 8 / Rs) | 0.503 (0.506) | 0.410 (0.416) | 0.659 (0.652) |
@@ -151,20 +154,21 @@ schematic, ready on the schematic core; headroom and settle_hold run at their ro
 
 | Corner | gain dB | f_hp Hz | f_lp Hz | noise uV | pm deg | t_on us | tran dB | headroom mV | hold_release mV | t_ready up / en ms |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_lv (ff, 1.35 V, 70 C) | 39.78 | 0.36 | 4180 | 2.84 | 90.7 | 2.4 | 39.64 | 114 | -4.7 / -4.5 | - |
+| ff_hot_lv (ff, 1.35 V, 70 C) | 39.78 | 0.36 | 4180 | 2.84 | 90.2 | 2.4 | 39.64 | 114 | -4.7 / -4.5 | - |
 | ss_hot (ss, 1.8 V, 70 C) | 39.88 | 0.28 | 3059 | 2.65 | 90.1 | 2.4 | 39.75 | 176 | -3.2 / -4.1 | 0 / 0 |
 | ff_cold (ff, 1.8 V, 0 C) | 39.85 | 1.0e-4 | 4537 | 2.25 | 90.1 | 1.7 | 39.85 | 141 | -3.3 / -4.2 | - |
 | ff_cold_lv (ff, 1.35 V, 0 C) | 39.83 | 1.0e-4 | 4306 | 2.27 | 90.3 | 2.5 | 39.83 | 141 | -3.3 / -4.2 | - |
-| ss_rc_low (ss, 1.35 V, 0 C, res and cap low) | 39.84 | 9.7e-5 | 4494 | 2.22 | 90.3 | 3.4 | 39.84 | **79** | -2.6 / -3.6 | 0 / 1.75 |
-| ff_rc_high (ff, 1.8 V, 70 C, res and cap high) | 39.87 | 0.28 | 2942 | 2.70 | 90.1 | 1.8 | 39.75 | 115 | -4.5 / -4.6 | 0 / 0 |
+| ss_rc_low (ss, 1.35 V, 0 C, res and cap low) | 39.84 | 9.7e-5 | 4494 | 2.22 | 89.8 | 3.4 | 39.84 | 132 (79 before the fix) | -2.6 / -3.6 | 0 / 1.75 |
+| ff_rc_high (ff, 1.8 V, 70 C, res and cap high) | 39.87 | 0.28 | 2942 | 2.70 | 89.7 | 1.8 | 39.75 | 115 | -4.5 / -4.6 | 0 / 0 |
 
 Every block works at every crossing (ota_ol A0 77 to 84 dB, bias within 3.3% of n phiT ln 8 / Rs,
-pseudo-resistor ratios >= 156, vref / vdd 0.4001, t_hold 0.9 to 2.4 ms). One project row misses:
-the headroom margin at ss_rc_low is 79 mV (extracted; 81 mV schematic) against 100, at M5r, the Rz
-replica's current source, which carries 35% more current there (low res) on slow, cold
-thresholds; the loop is unaffected (pm 90.3 deg). It stands in signoff/pending. At the cold
-corners the ac bench's f_hp moves by up to 4.9% when gmin falls 100 times; f_hp is there 1e-4 Hz
-and the sweep has 6% between points.
+pseudo-resistor ratios >= 156, vref / vdd 0.4001, t_hold 0.9 to 2.4 ms). The project's headroom
+row first missed at ss_rc_low (79 mV at M5r, the Rz replica's current source, with 35% more bias
+current there); Rd and Rz are now three times wider, and headroom and stab were rerun at
+ss_rc_low, ff_hot_lv and ff_rc_high on the new extracted core (132 / 114 / 115 mV; 89.8 / 90.2 /
+89.7 deg); the other figures are from the run before that change, which touched Rz and Rd alone.
+At the cold corners the ac bench's f_hp moves by up to 4.9% when gmin falls 100 times; f_hp is
+there 1e-4 Hz and the sweep has 6% between points.
 
 ## Where the design departs from the plan
 
@@ -183,9 +187,8 @@ Each is in `doc/design_review.rst` with its reason and the run that covers it:
 ## Open
 
 `signoff/pending` lists, with a reason each: the real-number model and its row model_flp, the
-model's circuit fault, the datasheet, the missed stretch row (nef), the headroom margin at the
-ss_rc_low crossing, and the recovery after a -300 mV electrode step, which needs an overload
-detector (a later mode).
+model's circuit fault, the datasheet, the missed stretch row (nef), and the recovery after a
+-300 mV electrode step, which needs an overload detector (a later mode).
 
 ## Use
 

@@ -224,10 +224,10 @@ schematic-level ngspice runs unless a note says otherwise.
 
 ## Crossings
 
-44. **The headroom margin misses at ss, 1.35 V, 0 C with res and cap low** (make crossings: 79 mV
-   on the extracted core against the project's 100 mV). The limiting device is M5r, the Rz
+44. **The headroom margin missed at ss, 1.35 V, 0 C with res and cap low** (make crossings: 79 mV
+   on the extracted core against the project's 100 mV). The limiting device was M5r, the Rz
    replica's current source: with low res the bias current is 35% above ss_cold's, so the replica
-   stack (M6r and Rd diodes) sits higher, on slow, cold thresholds. M5r is still saturated and the
-   loop's margin is 90.3 degrees there. The mend (Rd and Rz three times wider, which keeps Rz at
-   1/gm6 in weak inversion and lowers the stack by about 30 mV) changes the drawn OTA and is not
-   done yet; listed in signoff/pending.
+   stack (M6r and Rd diodes) sat higher, on slow, cold thresholds. Fix: Rd and Rz three times
+   wider (6 um fingers, IC 0.16), which keeps Rz at 1/gm6 in weak inversion and lowers the stack
+   top by about 40 mV: 132 mV there, phase margin 89.8 degrees (headroom and stab at ss_rc_low,
+   ff_hot_lv and ff_rc_high, extracted core).
