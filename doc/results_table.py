@@ -16,6 +16,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+# values.csv's netlist column, in the words of this design (sbp_core is the one drawn block)
+NETLIST = {"schematic": "extracted core, other blocks schematic", "configured": "extracted core"}
 
 
 def fmt(v):
@@ -35,8 +37,8 @@ def table(run):
     for line in (run / "spec/table.md").read_text().splitlines()[2:]:
         cells = [c.strip() for c in line.strip("|").split("|")]
         status[cells[0]] = cells[-1]
-    out = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Status (signoff) |",
-           "|---|---|---|---|---|---|---|"]
+    out = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status (signoff) |",
+           "|---|---|---|---|---|---|---|---|"]
     for spec in rows:
         lim = []
         if "min" in spec:
@@ -59,8 +61,10 @@ def table(run):
                 else:
                     cols.append(fmt(vals[0][0]) + (f" ({note})" if note else ""))
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "") + (" (project's own)" if spec.get("own") else "")
+        kinds = {k for key, vals in values.items() if key[0] == spec["name"] for _, _, k in vals}
+        netlist = ", ".join(NETLIST.get(k, k) for k in sorted(kinds)) or "-"
         out.append(f"| {name} | {' '.join(lim)} | {spec.get('unit', '')} | "
-                   + " | ".join(cols) + f" | {status.get(spec['about'], 'not in the run')} |")
+                   + " | ".join(cols) + f" | {netlist} | {status.get(spec['about'], 'not in the run')} |")
     return "\n".join(out)
 
 

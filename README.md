@@ -57,28 +57,29 @@ limits) and the project's own rows (`signoff/skybiopot.toml`), from the run
 spec/table.md and values.csv). Every row ran with the extracted core (build/layout/sbp_core.gds,
 capacitance only, from `make layout`) and the other blocks as schematics with junction areas and
 estimated wire loads, at every corner; the mismatch rows with 20 fixed-seed samples. The table
-is typed out from that run by `doc/results_table.py` (`make readme-table`); the status column is
-signoff's own wording, which says "schematic" because the blocks around the core are schematics.
+is typed out from that run by `doc/results_table.py` (`make readme-table`); the netlist column
+comes from the run's values.csv, and the status column is signoff's own wording, which says
+"schematic" because the blocks around the core are schematics.
 
 <!-- results:begin -->
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Status (signoff) |
-|---|---|---|---|---|---|---|
-| function_tt | >= 39.5 <= 40.5 | dB | 39.85 | - | - | met on the schematic |
-| function | >= 39.5 <= 40.5 | dB | 39.85 | 39.86 | 39.71 | met on the schematic |
-| gain | >= 39.5 <= 40.5 | dB | 39.86 | 39.86 | 39.86 | met on the schematic |
-| hp_corner | <= 0.5 | Hz | 0.003123 | 7.71e-05 | 0.3632 | met on the schematic |
-| lp_corner | >= 1000 | Hz | 3624 | 2867 | 4691 | met on the schematic |
-| noise | <= 5 | uV | 2.288 | 2.236 | 2.828 | met on the schematic |
-| cmrr | >= 50 | dB | 85.27 to 122.4 (20 samples, vdd=1.35) | 88.34 to 103.6 (20 samples, vdd=1.35) | 62.55 to 95.74 (20 samples, vdd=1.35) | met on the schematic |
-| thd | <= 1 | % | - | 0.06751 to 0.07445 (20 samples) | - | met on the schematic |
-| power | <= 21 | uW | 10.29 | - | - | met on the schematic |
-| pm | >= 60 | deg | 89.77 | 89.97 | 89.52 | met on the schematic |
-| startup | <= 1 | ms | 0.002542 | 0.003822 | 0.001651 | met |
-| model_flp | <= 15 | % | - | - | - | not measured |
-| nef (stretch) | <= 5 |  | 7.056 | - | - | missed on the schematic (stretch) |
-| headroom (project's own) | >= 100 | mV | 209.7 (vdd=1.35) | 175 (vdd=1.35) | 114.1 (vdd=1.35) | met on the schematic |
-| hold_release (project's own) | >= -100 <= 100 | mV | -4.067 to -3.148 (vdd=1.35, vdd=1.8) | -3.588 to -2.413 (vdd=1.35, vdd=1.8) | -4.678 to -4.492 (vdd=1.35, vdd=1.8) | met on the schematic |
-| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -68.62 to 23.21 (20 samples, vdd=1.35) | -68.07 to 24.11 (20 samples, vdd=1.35) | -70.53 to 20.24 (20 samples, vdd=1.35) | met on the schematic |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status (signoff) |
+|---|---|---|---|---|---|---|---|
+| function_tt | >= 39.5 <= 40.5 | dB | 39.85 | - | - | extracted core, other blocks schematic | met on the schematic |
+| function | >= 39.5 <= 40.5 | dB | 39.85 | 39.86 | 39.71 | extracted core, other blocks schematic | met on the schematic |
+| gain | >= 39.5 <= 40.5 | dB | 39.86 | 39.86 | 39.86 | extracted core, other blocks schematic | met on the schematic |
+| hp_corner | <= 0.5 | Hz | 0.003123 | 7.71e-05 | 0.3632 | extracted core, other blocks schematic | met on the schematic |
+| lp_corner | >= 1000 | Hz | 3624 | 2867 | 4691 | extracted core, other blocks schematic | met on the schematic |
+| noise | <= 5 | uV | 2.288 | 2.236 | 2.828 | extracted core, other blocks schematic | met on the schematic |
+| cmrr | >= 50 | dB | 85.27 to 122.4 (20 samples, vdd=1.35) | 88.34 to 103.6 (20 samples, vdd=1.35) | 62.55 to 95.74 (20 samples, vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
+| thd | <= 1 | % | - | 0.06751 to 0.07445 (20 samples) | - | extracted core, other blocks schematic | met on the schematic |
+| power | <= 21 | uW | 10.29 | - | - | extracted core, other blocks schematic | met on the schematic |
+| pm | >= 60 | deg | 89.77 | 89.97 | 89.52 | extracted core, other blocks schematic | met on the schematic |
+| startup | <= 1 | ms | 0.002542 | 0.003822 | 0.001651 | extracted core | met |
+| model_flp | <= 15 | % | - | - | - | - | not measured |
+| nef (stretch) | <= 5 |  | 7.056 | - | - | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| headroom (project's own) | >= 100 | mV | 209.7 (vdd=1.35) | 175 (vdd=1.35) | 114.1 (vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
+| hold_release (project's own) | >= -100 <= 100 | mV | -4.067 to -3.148 (vdd=1.35, vdd=1.8) | -3.588 to -2.413 (vdd=1.35, vdd=1.8) | -4.678 to -4.492 (vdd=1.35, vdd=1.8) | extracted core, other blocks schematic | met on the schematic |
+| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -68.62 to 23.21 (20 samples, vdd=1.35) | -68.07 to 24.11 (20 samples, vdd=1.35) | -70.53 to 20.24 (20 samples, vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
 <!-- results:end -->
 
 The core alone (`signoff run signoff/sbp_core.toml`, extracted layout): open-loop gain-bandwidth
