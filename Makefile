@@ -19,7 +19,7 @@ cells/sbp_channel.spice: cells/gen_channel.py
 # The drawn core: GDS of sbp_core, sbp_ota and sbp_bias from the Magic scripts (never committed),
 # one Magic run each: a second GDS written in one run lost the bias resistor's marker layer.
 $(LAYOUT_GDS) &: layout/sbp_core.tcl layout/sbp_ota.tcl layout/sbp_bias.tcl
-	rm -rf build/layout && mkdir -p build
+	rm -rf build/layout build/layout.log && mkdir -p build
 	for c in sbp_core sbp_ota sbp_bias; do $(MAGIC) layout/$$c.tcl >> build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }; done
 	for g in $(LAYOUT_GDS); do test -s $$g || { tail -20 build/layout.log; echo "layout: $$g not written"; exit 1; }; done
 

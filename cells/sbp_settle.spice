@@ -5,7 +5,7 @@
 * on xp and xn are at zero bias: a body on vss leaked ~50 fA per drain at ff_hot into the
 * pseudo-resistors' Tohm and set the OTA's inputs 64 to 84 mV below vref.
 * S1: xp to vref. W 2 x 0.42 with xp on the shared middle drain: least junction on xp
-* L 4: channel charge ~9 fC (~0.1 mV on 51 pF at release), low off leakage; Ron 0.1 to 0.2 Mohm
+* L 4: channel charge ~9 fC (~0.1 mV on 51 pF at release), low off leakage; Ron 43 to 106 kohm (settle_sw)
 XS1 xp hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * S2: xn to vref, a copy of S1: equal leakage and release charge on xp and xn
 XS2 xn hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
@@ -13,7 +13,7 @@ XS2 xn hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.84 nf=2 ad=0.1218 as=0.243
 XS3 out hold vref vref sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * deep nwell 11 x 8 um on vdd: its diode to the substrate, absent from the MOS model
 Xddn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=88 perim=38
-* The pwell-to-deep-nwell diode (fA into vref, which the divider holds at <= 3.6 Mohm) is left out:
+* The pwell-to-deep-nwell diode (fA into vref, which the divider holds at <= 7.4 Mohm) is left out:
 * the kit's pw2dn model on vref made every operating point fail to converge (gmin 1e-21).
 * en inverter, minimum logic devices
 XMi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,6 +64,7 @@ XMrs tc enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=
 * after a fast ramp the reset decays as C n phiT / t, about 5 ms at ss_cold.
 * Cr: 2 pF MIM (32 x 32 um), bottom plate on vdd
 XCr g vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* Mgn: the diode, W/L 0.21, 1/100 of Mdis
 XMgn g g vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Mdis: small gate (21 um2) so that g's capacitance is mostly Cr
 XMdis tc g vss vss sky130_fd_pr__nfet_01v8 L=1 W=21 ad=6.09 as=6.09 pd=42.58 ps=42.58

@@ -174,7 +174,7 @@ Changes to the plan met while building
    * - sbp_vref is not gated by en; sbp_vref has no en port.
      - A floating reference drifted to vss while disabled, and the held nodes with it (ready:
        -280 mV on out 0.5 s after re-enable at tt). The specification's enable gates the bias.
-       Cost: 0.4 uA while disabled.
+       Cost: 60 nA while disabled (power bench, tt).
      - ``make ready``.
    * - sbp_core has the ports vbp and run; sbp_settle has an enc output and no vbp input.
      - The start-up bench reads the bias current at the core's ports (the same deck serves the

@@ -5,8 +5,8 @@ pr_dc: DC sweep of sbp_pseudores over +-0.35 V, b at 0.4 vdd
 *   ratio_pos   I(+0.3 V)/I(+0.03 V); ratio_neg   I(-0.3 V)/I(-0.03 V); both must be >= 100
 *   i_p300_pa   current a -> b at +0.3 V;  i_n300_pa   current b -> a at -0.3 V (both positive)
 *   i_sub_pa    nwell-to-substrate leakage, b -> vss, at 0 V across the element
-*   off_mv      a floating on Cf, b fed from 0.4 vdd through vref's 0.9 Mohm: v(a) - 0.4 vdd
-*               (well leakage x 0.9 Mohm is nV; the op's own resolution, reltol x 0.6 V, is ~0.05 mV)
+*   off_mv      a floating on Cf, b fed from 0.4 vdd through vref's 6 Mohm: v(a) - 0.4 vdd
+*               (well leakage x 6 Mohm is tens of nV; the op's own resolution, reltol x 0.6 V, is ~0.05 mV)
 *   gmin_pct    change of r0 when gmin falls 100x from the configuration's value (must be ~0)
 *   noise_pct   ngspice's low-frequency noise of the element as % of 4kT/r0 (a resistor's)
 * Any failed or implausible measure prints an error line and no figure.
@@ -20,7 +20,7 @@ Va a b 0 ac 1
 * offset and noise copy: a floats on Cf, b behind the divider's Thevenin resistance
 Xpf af bf 0 sbp_pseudores
 Cf af bf 0.5p
-Rth bf bref 0.9meg
+Rth bf bref 6meg
 Vbref bref 0 {0.4*vdd} ac 1
 
 * reference resistor for the noise comparison, same Cf (its value is set to r0 below)
