@@ -67,89 +67,62 @@ let thr = 0.9*v(iexp)[length(v(iexp)) - 1]
 let nlast = length(time) - 1
 let idx = vector(length(time))
 let worst = 0
-let ncase = 0
 * case a
 let ip = i(Epa)
-let t0 = 10u
 let k = vecmax((ip lt thr)*idx)
 if k lt nlast
   let t1 = time[k] + (thr - ip[k])*(time[k+1] - time[k])/(ip[k+1] - ip[k])
-  let ton = t1 - t0
+  let ton = t1 - 10u
   if ton lt 0
     let ton = 0
   end
-  let t_on_ramp10us_ms = 1e3*ton
-  echo "t_on_ramp10us_ms = $&t_on_ramp10us_ms"
-  if ton gt worst
-    let worst = ton
-  end
-  let ncase = ncase + 1
 else
   echo "note: case a (10 us ramp): bias below 90% of the expected current at the end"
   let ton = time[nlast] - 10u
-  let t_on_ramp10us_ms = 1e3*ton
-  echo "t_on_ramp10us_ms = $&t_on_ramp10us_ms"
-  if ton gt worst
-    let worst = ton
-  end
-  let ncase = ncase + 1
+end
+let t_on_ramp10us_ms = 1e3*ton
+echo "t_on_ramp10us_ms = $&t_on_ramp10us_ms"
+if ton gt worst
+  let worst = ton
 end
 * case b
 let ip = i(Epb)
-let t0 = 10m
 let k = vecmax((ip lt thr)*idx)
 if k lt nlast
   let t1 = time[k] + (thr - ip[k])*(time[k+1] - time[k])/(ip[k+1] - ip[k])
-  let ton = t1 - t0
+  let ton = t1 - 10m
   if ton lt 0
     let ton = 0
   end
-  let t_on_ramp10ms_ms = 1e3*ton
-  echo "t_on_ramp10ms_ms = $&t_on_ramp10ms_ms"
-  if ton gt worst
-    let worst = ton
-  end
-  let ncase = ncase + 1
 else
   echo "note: case b (10 ms ramp): bias below 90% of the expected current at the end"
   let ton = time[nlast] - 10m
-  let t_on_ramp10ms_ms = 1e3*ton
-  echo "t_on_ramp10ms_ms = $&t_on_ramp10ms_ms"
-  if ton gt worst
-    let worst = ton
-  end
-  let ncase = ncase + 1
+end
+let t_on_ramp10ms_ms = 1e3*ton
+echo "t_on_ramp10ms_ms = $&t_on_ramp10ms_ms"
+if ton gt worst
+  let worst = ton
 end
 * case c
 let ip = i(Epc)
-let t0 = 100u
 let k = vecmax((ip lt thr)*idx)
 if k lt nlast
   let t1 = time[k] + (thr - ip[k])*(time[k+1] - time[k])/(ip[k+1] - ip[k])
-  let ton = t1 - t0
-  let t_on_en_ms = 1e3*ton
-  echo "t_on_en_ms = $&t_on_en_ms"
-  if ton gt worst
-    let worst = ton
-  end
-  let ncase = ncase + 1
+  let ton = t1 - 100u
 else
   echo "note: case c (en rising): bias below 90% of the expected current at the end"
   let ton = time[nlast] - 100u
-  let t_on_en_ms = 1e3*ton
-  echo "t_on_en_ms = $&t_on_en_ms"
-  if ton gt worst
-    let worst = ton
-  end
-  let ncase = ncase + 1
+end
+let t_on_en_ms = 1e3*ton
+echo "t_on_en_ms = $&t_on_en_ms"
+if ton gt worst
+  let worst = ton
 end
 let i_bias_ua = 1e6*ip[nlast]
 let i_exp_ua = 1e6*thr/0.9
 echo "i_bias_ua = $&i_bias_ua"
 echo "i_exp_ua = $&i_exp_ua"
-if ncase = 3
-  let t_on_ms = 1e3*worst
-  echo "t_on_ms = $&t_on_ms"
-end
+let t_on_ms = 1e3*worst
+echo "t_on_ms = $&t_on_ms"
 .endc
 .end
