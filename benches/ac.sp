@@ -33,6 +33,9 @@ echo "gain_db = $&gain_db"
 echo "peak_db = $&peak"
 echo "f_hp_hz = $&f_hp_hz"
 echo "f_lp_hz = $&f_lp_hz"
+* the response for the datasheet's plot: frequency, |out - vref| in dB, phase in degrees
+let phd = 180*cph(h)/pi
+wrdata ac_response.txt hdb phd
 option gmin=1e-23
 ac dec 40 1u 100k
 let h2 = v(out) - v(vref)

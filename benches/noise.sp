@@ -61,6 +61,7 @@ if $same = 0
   set ok = 0
 end
 print all > noise_contrib.txt
+wrdata noise_density.txt inoise_spectrum
 
 * operating point of the channel
 delete all

@@ -1,14 +1,20 @@
 core_ol: sbp_core open loop with the channel's loads and its own bias
 * inn (xn) is closed to out at DC through 1 Tohm and held to vref in AC by 1 F, so the operating
 * point is the channel's; out carries the 1 pF ADC and Cf, xn Cin and Cf. gbw_khz = |A| f at 1 kHz,
-* where the channel's loop crosses.
+* where the channel's loop crosses. The loop is then closed as in the channel (1 F opened, Cin
+* driven) for the core's input capacitance at xn, cp_pf, from the charge balance at xn at 1 kHz,
+* and its part that bridges to xp, cpd_pf, from the current that xp's source takes: the pair's
+* gate capacitance to a tail that follows the inputs. In the channel xp floats on Cin+, so the
+* bridge carries part of xn's swing to xp and lowers the loop's feedback factor.
+* vn*_nv: input-referred noise density at xp, open loop.
 .include cells/sbp_core.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {0.4*vdd}
 Vin xp vref dc 0 ac 1
 Rfb out xn 1e12
 Cbig xn vref 1
-Cin xn vref 50p
+Vs sn vref dc 0 ac 0
+Cin xn sn 50p
 Cf xn out 0.5p
 Cl out 0 1p
 Xc xp xn out vbp vdd vdd vdd 0 sbp_core
@@ -25,5 +31,33 @@ let f_u_khz = f_u/1e3
 echo "a0_db = $&a0_db"
 echo "gbw_khz = $&gbw_khz"
 echo "f_u_khz = $&f_u_khz"
+
+* spot noise densities on an exact decade grid (the save list must be empty for .noise)
+delete all
+noise v(out) Vin dec 10 1 1k
+setplot previous
+let vn1hz_nv = inoise_spectrum[0]*1e9
+let vn10hz_nv = inoise_spectrum[10]*1e9
+let vn100hz_nv = inoise_spectrum[20]*1e9
+let vn1khz_nv = inoise_spectrum[30]*1e9
+echo "vn1hz_nv = $&vn1hz_nv"
+echo "vn10hz_nv = $&vn10hz_nv"
+echo "vn100hz_nv = $&vn100hz_nv"
+echo "vn1khz_nv = $&vn1khz_nv"
+
+* loop closed as in the channel: Cp from the charge balance at xn
+save v(out) v(xn) v(sn) v(xp) i(Vin)
+alter Cbig = 1e-18
+alter @Vin[acmag] = 0
+alter @Vs[acmag] = 1
+ac dec 20 100 10k
+let ycp = (50p*(v(sn)-v(xn)) + 0.5p*(v(out)-v(xn)))/v(xn)
+meas ac cp_f find ycp at=1k
+let ycd = imag(i(Vin)/(v(xn) - v(xp)))/(2*pi*frequency)
+meas ac cpd_f find ycd at=1k
+let cp_pf = cp_f*1e12
+let cpd_pf = cpd_f*1e12
+echo "cp_pf = $&cp_pf"
+echo "cpd_pf = $&cpd_pf"
 .endc
 .end

@@ -9,6 +9,7 @@ pr_dc: DC sweep of sbp_pseudores over +-0.35 V, b at 0.4 vdd
 *               (well leakage x 6 Mohm is tens of nV; the op's own resolution, reltol x 0.6 V, is ~0.05 mV)
 *   gmin_pct    change of r0 when gmin falls 100x from the configuration's value (must be ~0)
 *   noise_pct   ngspice's low-frequency noise of the element as % of 4kT/r0 (a resistor's)
+*   c_ab_ff     capacitance from a to b (and the substrate) at 0 V, from the AC current at 1 kHz
 * Any failed or implausible measure prints an error line and no figure.
 
 * device under test: b driven at 0.4 vdd, vss through a 0 V source to read the well leakage
@@ -41,6 +42,9 @@ option gmin=1e-23
 ac lin 1 1e-6 1e-6
 let r0v = 1/real(-i(Va))
 set r0lo = "$&r0v"
+ac lin 1 1k 1k
+let cab = -imag(i(Va))/(2*pi*1k)
+set cab = "$&cab"
 option gmin=1e-21
 * noise of the element against a resistor of the same value, both on Cf, far below the corner
 alter Rref = $r0
@@ -60,7 +64,8 @@ meas dc in300 find ia at=-0.3
 meas dc in30 find ia at=-0.03
 let r0 = $r0
 let isub = $isub
-if (npts = 141) & (ip300 > 0) & (ip30 > 0) & (in300 < 0) & (in30 < 0) & (r0 > 0) & (isub > 0)
+let cab = $cab
+if (npts = 141) & (ip300 > 0) & (ip30 > 0) & (in300 < 0) & (in30 < 0) & (r0 > 0) & (isub > 0) & (cab > 0)
   let r0tohm = r0/1e12
   let fhp = 1/(2*pi*r0*0.5e-12)
   let rpos = ip300/ip30
@@ -71,6 +76,7 @@ if (npts = 141) & (ip300 > 0) & (ip30 > 0) & (in300 < 0) & (in30 < 0) & (r0 > 0)
   let offmv = $voff*1e3
   let gminpct = 100*abs($r0lo/r0 - 1)
   let noisepct = 100*($spr/$sref)^2
+  let cabff = cab*1e15
   echo "r0_tohm = $&r0tohm"
   echo "f_hp_hz = $&fhp"
   echo "ratio_pos = $&rpos"
@@ -81,6 +87,7 @@ if (npts = 141) & (ip300 > 0) & (ip30 > 0) & (in300 < 0) & (in30 < 0) & (r0 > 0)
   echo "off_mv = $&offmv"
   echo "gmin_pct = $&gminpct"
   echo "noise_pct = $&noisepct"
+  echo "c_ab_ff = $&cabff"
 else
   echo "pr_dc: measure failed or implausible: no figures"
 end

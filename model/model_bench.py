@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+"""The model bench: sbp_channel.sv's parameters from block simulations at one corner, then the model.
+
+It runs core_ol, pr_dc and a unit capacitor through the corner's header and netlist, counts the
+capacitor units in cells/sbp_channel.spice, writes the model's parameters, and runs the model in
+Icarus: tones for its upper -3 dB frequency and a 10 s ECG-like record with a 300 mV electrode
+step. The ac bench on the same netlist gives the transistors' f_LP to compare with.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "model")
+KB = 1.380649e-23
+LINEAR_MARGIN = 0.1      # V inside the output's rails: the output devices' saturation voltage
+R_SOURCE = 2 * 10e3      # the benches' electrode resistors
+NGSPICE_TIMEOUT = 1800   # s; a run that hangs fails the bench
+ICARUS_TIMEOUT = 1800
+
+UNIT_DECK = """* one unit of the capacitor arrays
+Xu a 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
+Vu a 0 dc {{0.4*vdd}} ac 1
+.control
+ac lin 1 1k 1k
+let c = -imag(i(Vu))/(2*pi*1k)
+let c_unit_ff = c*1e15
+echo "c_unit_ff = $&c_unit_ff"
+.endc
+.end
+"""
+
+
+SWING_DECK = """* the core open loop with 20 mV on its inputs either way: the output's rails
+Vdd vdd 0 {vdd}
+Vn xn 0 {0.4*vdd}
+Vp xp xn 0.02
+Xc xp xn out vbp vdd vdd vdd 0 sbp_core
+Cl out 0 1p
+.control
+op
+let out_hi_v = v(out)
+echo "out_hi_v = $&out_hi_v"
+alter Vp dc = -0.02
+op
+let out_lo_v = v(out)
+echo "out_lo_v = $&out_lo_v"
+.endc
+.end
+"""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+def deck_body(path, cells):
+    """A bench's deck without its title and its .include of the listed cells; other includes
+    are made absolute, so the deck runs in the run folder."""
+    lines = open(path).read().splitlines()
+    body = []
+    for line in lines[1:]:
+        m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if m:
+            name = os.path.splitext(os.path.basename(m.group(1)))[0]
+            if name in cells:
+                continue
+            line = f".include {os.path.join(ROOT, m.group(1))}"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def ngspice(name, title, body, run_dir, header, netlist):
+    """Write DIR/NAME.sp with the corner's header and netlist, run it, return its figures."""
+    deck = os.path.join(run_dir, f"{name}.sp")
+    with open(deck, "w") as f:
+        f.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    log = os.path.join(run_dir, f"{name}.log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise MeasureError(f"{name}: ngspice could not run: {e}") from None
+    with open(log, "w") as f:
+        f.write(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
+        raise MeasureError(f"{name}: ngspice failed (exit {done.returncode}); see {log}")
+    return measure.figures(done.stdout)
+
+
+def icarus(top, params_dir, run_dir, vdd, plusargs):
+    exe = os.path.join(run_dir, f"{top}.vvp")
+    sources = [os.path.join(MODEL, "sbp_channel.sv"), os.path.join(MODEL, f"{top}.sv")]
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-I", params_dir, "-o", exe, "-s", top,
+                                f"-P{top}.VDD={vdd}"] + sources,
+                               capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
+        if build.returncode != 0:
+            raise MeasureError(f"iverilog {top}: {build.stderr.strip()}")
+        run = subprocess.run(["vvp", "-n", exe] + plusargs, cwd=run_dir, capture_output=True, text=True,
+                             timeout=ICARUS_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise MeasureError(f"{top}: Icarus could not run: {e}") from None
+    with open(os.path.join(run_dir, f"{top}.log"), "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0 or "$finish called" not in run.stdout + run.stderr:
+        raise MeasureError(f"{top}: the model's run failed (exit {run.returncode})")
+
+
+def read_rows(path, width):
+    rows = []
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if len(parts) != width:
+                raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+            rows.append([float(p) for p in parts])
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    return rows
+
+
+def block_parameters(run_dir, header, netlist, cells, vdd):
+    """The model's parameters at this corner, from core_ol, pr_dc, a unit and the netlist."""
+    channel = open(os.path.join(ROOT, "cells", "sbp_channel.spice")).read()
+    units, (w, l) = measure.capacitor_units(channel)
+
+    unit = ngspice("unit", "unit capacitor", UNIT_DECK.format(w=w, l=l), run_dir, header, netlist)
+    (c_unit_ff,) = measure.need(unit, ["c_unit_ff"], "unit")
+
+    swing = ngspice("swing", "output rails", SWING_DECK, run_dir, header, netlist)
+    out_hi, out_lo = measure.need(swing, ["out_hi_v", "out_lo_v"], "swing")
+    if not out_lo < out_hi:
+        raise MeasureError(f"swing: the output's rails are {out_lo:g} and {out_hi:g} V")
+
+    core = ngspice("core_ol", "core_ol for the model",
+                   deck_body(os.path.join(ROOT, "benches/blocks/core_ol.sp"), cells), run_dir, header, netlist)
+    a0_db, gbw_khz, cp_pf, cpd_pf, *spots = measure.need(
+        core, ["a0_db", "gbw_khz", "cp_pf", "cpd_pf", "vn1hz_nv", "vn10hz_nv", "vn100hz_nv", "vn1khz_nv"], "core_ol")
+    e_white, f_corner = measure.noise_fit([1.0, 10.0, 100.0, 1000.0], [s * 1e-9 for s in spots])
+
+    pr = ngspice("pr_dc", "pr_dc for the model",
+                 deck_body(os.path.join(ROOT, "benches/blocks/pr_dc.sp"), cells), run_dir, header, netlist)
+    r0_tohm, i_p300_pa, i_n300_pa, c_ab_ff = measure.need(
+        pr, ["r0_tohm", "i_p300_pa", "i_n300_pa", "c_ab_ff"], "pr_dc")
+    g_pr = 1.0 / (r0_tohm * 1e12)
+
+    return {
+        "C_UNIT": c_unit_ff * 1e-15,
+        "N_INP": units["CINP"], "N_INN": units["CINN"], "N_FBP": units["CFP"], "N_FBN": units["CFN"],
+        "A0_DB": a0_db, "GBW_HZ": gbw_khz * 1e3,
+        "C_D": cpd_pf * 1e-12, "C_G": (cp_pf - cpd_pf) * 1e-12, "HEAD_HI": vdd - out_hi, "HEAD_LO": out_lo,
+        "G_PR": g_pr,
+        "V_KP": measure.exponential_slope(g_pr, 0.3, i_p300_pa * 1e-12),
+        "V_KN": measure.exponential_slope(g_pr, 0.3, i_n300_pa * 1e-12),
+        "C_PR": c_ab_ff * 1e-15,
+        "EN_WHITE": e_white, "F_CORNER": f_corner,
+    }
+
+
+def equations(p):
+    """The channel's figures from the model's equations (as sbp_channel.sv computes them)."""
+    cin_p, cin_n = p["N_INP"] * p["C_UNIT"], p["N_INN"] * p["C_UNIT"]
+    cf_p, cf_n = p["N_FBP"] * p["C_UNIT"] + p["C_PR"], p["N_FBN"] * p["C_UNIT"] + p["C_PR"]
+    ct_p = cin_p + cf_p + p["C_G"] + p["C_D"]
+    ct_n = cin_n + cf_n + p["C_G"] + p["C_D"]
+    a0 = 10 ** (p["A0_DB"] / 20)
+    beta = cf_n / ct_n * (1 - p["C_D"] / ct_p)
+    # ideal gain for a differential input, half on each side: with xp = xn the bridge is idle
+    ratio = 0.5 * (cin_n / cf_n + (ct_n - p["C_D"]) / cf_n * cin_p / (ct_p - p["C_D"]))
+    ratio_db = 20 * math.log10(ratio)
+    loop_db = -20 * math.log10(1 + 1 / (a0 * beta))
+    # input-referred noise, 0.5 Hz to 1 kHz: the OTA's through the noise gain, each
+    # pseudo-resistor's 4kTG into Cin, the electrode resistors
+    t_k = p["TEMP_C"] + 273.15
+    k_ota = cf_n / (beta * cin_n)
+    v2_ota = (p["EN_WHITE"] * k_ota) ** 2 * (999.5 + p["F_CORNER"] * math.log(2000.0))
+    v2_pr = 2 * 4 * KB * t_k * p["G_PR"] / (2 * math.pi * cin_n) ** 2 * (1 / 0.5 - 1 / 1000.0)
+    v2_rs = 4 * KB * t_k * R_SOURCE * 999.5
+    return {
+        "beta": beta,
+        "gain_param_db": ratio_db + loop_db,
+        "ratio_db": ratio_db,
+        "loop_db": loop_db,
+        "f_hp_param_hz": p["G_PR"] / (2 * math.pi * cf_n),
+        "f_lp_param_hz": beta * p["GBW_HZ"],
+        "vn_param_uvrms": math.sqrt(v2_ota + v2_pr + v2_rs) * 1e6,
+        "vn_ota_uvrms": math.sqrt(v2_ota) * 1e6,
+        "vn_pr_uvrms": math.sqrt(v2_pr) * 1e6,
+        "vn_rs_uvrms": math.sqrt(v2_rs) * 1e6,
+    }
+
+
+def write_parameters(p, path):
+    """The override list that the testbenches include in sbp_channel #( ... )."""
+    items = []
+    for k, v in p.items():
+        items.append(f".{k}({v})" if isinstance(v, int) else f".{k}({v:.9e})")
+    with open(path, "w") as f:
+        f.write("// GENERATED by model/model_bench.py from this corner's block simulations\n")
+        f.write("    " + ",\n    ".join(items) + "\n")
+
+
+def tone_plan(f_est, path):
+    """20 Hz for the midband, then 40 tones a decade from f_est / 3 to 3 f_est."""
+    tau = 1 / (2 * math.pi * f_est)
+    freqs = [20.0] + [f_est / 3 * 10 ** (k / 40) for k in range(int(40 * math.log10(9)) + 1)]
+    with open(path, "w") as f:
+        for fr in freqs:
+            settle = max(10 * tau, 2 / fr)
+            f.write(f"{fr:.6e} {settle:.6e} {3 / fr:.6e} 96\n")
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cells", default="sbp_core,sbp_pseudores,sbp_settle,sbp_vref",
+                    help="the library cells that the bench's netlist holds")
+    ap.add_argument("--record-dt", type=float, default=10e-6, help="the record's time step, s")
+    ap.add_argument("--tone-dt", type=float, default=0.5e-6,
+                    help="the tones' time step, s: backward Euler reads f_LP 0.4% low at 0.5 us")
+    args = ap.parse_args(argv)
+    cells = set(args.cells.split(","))
+
+    try:
+        run_dir = env("SIGNOFF_DIR")
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+        p = block_parameters(run_dir, header, netlist, cells, vdd)
+        p.update({"TEMP_C": temp, "SEED": seed})
+        eq = equations(p)
+
+        # tones, noise off
+        write_parameters(dict(p, NOISE=0, DT=args.tone_dt), os.path.join(run_dir, "sbp_params.svh"))
+        tone_plan(eq["f_lp_param_hz"], os.path.join(run_dir, "tones_plan.txt"))
+        icarus("tb_tones", run_dir, run_dir, vdd, ["+plan=tones_plan.txt", "+rec=tones.txt"])
+        gains = measure.tone_gains(read_rows(os.path.join(run_dir, "tones.txt"), 4))
+        f_lp_model = measure.upper_corner(gains)
+        gain_db = 20 * math.log10(gains[min(gains)])
+
+        # the transistors' f_LP: the ac bench on the same netlist
+        ac = ngspice("ac", "ac for the model", deck_body(os.path.join(ROOT, "benches/ac.sp"), cells),
+                     run_dir, header, netlist)
+        (f_lp_tr,) = measure.need(ac, ["f_lp_hz"], "ac")
+
+        # the long record, noise on
+        record_dir = os.path.join(run_dir, "record")
+        os.makedirs(record_dir, exist_ok=True)
+        write_parameters(dict(p, NOISE=1, DT=args.record_dt), os.path.join(record_dir, "sbp_params.svh"))
+        icarus("tb_record", record_dir, run_dir, vdd, ["+rec=record.txt"])
+        rec = read_rows(os.path.join(run_dir, "record.txt"), 4)
+    except (MeasureError, OSError, ValueError) as e:
+        print(f"model: {e}")
+        return 1
+
+    # the parameters, in the units of the model's comments
+    scaled = [("c_unit_ff", "C_UNIT", 1e15), ("n_inp", "N_INP", 1), ("n_inn", "N_INN", 1),
+              ("n_fbp", "N_FBP", 1), ("n_fbn", "N_FBN", 1), ("a0_db", "A0_DB", 1), ("gbw_khz", "GBW_HZ", 1e-3),
+              ("c_d_pf", "C_D", 1e12), ("c_g_pf", "C_G", 1e12), ("head_hi_mv", "HEAD_HI", 1e3),
+              ("head_lo_mv", "HEAD_LO", 1e3), ("g_pr_fs", "G_PR", 1e15),
+              ("v_kp_mv", "V_KP", 1e3), ("v_kn_mv", "V_KN", 1e3), ("c_pr_ff", "C_PR", 1e15),
+              ("en_white_nv", "EN_WHITE", 1e9), ("f_corner_hz", "F_CORNER", 1)]
+    for name, key, k in scaled:
+        print(f"param_{name} = {p[key] * k:.6g}")
+    for k, v in eq.items():
+        print(f"{k} = {v:.6g}")
+    print(f"gain_db = {gain_db:.6g}")
+    print(f"f_lp_hz = {f_lp_model:.6g}")
+    print(f"f_lp_tr_hz = {f_lp_tr:.6g}")
+    print(f"flp_dev_pct = {100 * (f_lp_model - f_lp_tr) / f_lp_tr:.4g}")
+    print(f"flp_err_pct = {100 * abs(f_lp_model - f_lp_tr) / f_lp_tr:.4g}")
+
+    # recovery after the step at 3 s, and the gain over the last two seconds
+    t = [r[0] for r in rec]
+    ecg = [r[1] for r in rec]
+    out = [r[2] for r in rec]
+    vref = rec[-1][3]
+    if abs(vref - 0.4 * vdd) > 1e-6:
+        print(f"model: the record ran at vref {vref:g} V, not 0.4 x {vdd:g} V")
+        return 1
+    lo, hi = p["HEAD_LO"] + LINEAR_MARGIN, vdd - p["HEAD_HI"] - LINEAR_MARGIN
+    try:
+        t_rec = measure.recovery_time(t, out, lo, hi, 3.0)
+        g_before = measure.gain_fit(t, ecg, out, 1.0, 3.0)
+        print(f"gain_before_db = {20 * math.log10(abs(g_before)):.6g}")
+        if t_rec is None:
+            print("record: out is still outside its linear range at 10 s")
+            print(f"t_rec_s = {t[-1] - 3.0:.6g}")
+        else:
+            print(f"t_rec_s = {t_rec:.6g}")
+            t_after = max(3.0 + t_rec + 0.5, t[-1] - 2.0)
+            if t_after > t[-1] - 1.0:
+                print("record: less than 1 s of record after the recovery: no gain after it")
+            else:
+                g_after = measure.gain_fit(t, ecg, out, t_after, t[-1])
+                print(f"gain_after_db = {20 * math.log10(abs(g_after)):.6g}")
+    except MeasureError as e:
+        print(f"model: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
