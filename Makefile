@@ -6,10 +6,16 @@ PY := $(VENV)/bin/python
 # The benches of the rows (signoff/skybiopot.limits.toml).
 ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
 
+# The recorded runs below are lists of `signoff sim` lines, JOBS at a time (one ngspice thread
+# each, its own --out folder, whose run.log holds the figures). A failed line is listed and the
+# rest still run; the target then fails, but for estep and ready, whose misses are recorded.
+JOBS ?= 4
+RUN_ALL = xargs -P $(JOBS) -I{} sh -c '{} > /dev/null 2>&1 || { echo "failed: {}"; exit 1; }'
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/sbp_core.gds build/layout/sbp_ota.gds build/layout/sbp_bias.gds
 
-.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready blocks crossings readme-table clean
+.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready blocks crossings model model-noise psrr curves datasheet clean
 
 all: tt
 
@@ -58,9 +64,9 @@ prsweep:
 
 # The block benches at every corner.
 blocks: $(LAYOUT_GDS)
-	@for b in ota_ol bias_op bias_start settle_hold settle_sw pr_dc vref_op vref_xhigh; do for c in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c || exit 1; done; done
-	@for c in tt ss_cold ff_hot; do signoff sim signoff/sbp_core.toml core_ol --corner $$c --out build/signoff/core_ol.$$c || exit 1; done
+	@{ for b in ota_ol bias_op bias_start settle_hold settle_sw pr_dc vref_op vref_xhigh; do for c in tt ss_cold ff_hot; do \
+	  echo "signoff sim $(CONFIG) $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c"; done; done; \
+	  for c in tt ss_cold ff_hot; do echo "signoff sim signoff/sbp_core.toml core_ol --corner $$c --out build/signoff/core_ol.$$c"; done; } | $(RUN_ALL)
 
 # Every saturated device of the extracted core, and the input window, at 1.35 V.
 headroom: cells/sbp_channel.spice $(LAYOUT_GDS)
@@ -72,28 +78,53 @@ headroom: cells/sbp_channel.spice $(LAYOUT_GDS)
 estep: cells/sbp_channel.spice
 	@for c in tt ss_cold ff_hot ff_hot:vdd=1.35; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
 	  k=$${c%%:*}; a=""; [ "$$c" != "$$k" ] && a="--at $${c#*:}"; \
-	  signoff sim $(CONFIG) estep --corner $$k --samples 0 --schematic --at $$s $$a --out build/signoff/estep.$$c.$$s || true; done; done
+	  echo "signoff sim $(CONFIG) estep --corner $$k --samples 0 --schematic --at $$s $$a --out build/signoff/estep.$$c.$$s"; \
+	done; done | $(RUN_ALL) || echo "estep: the runs listed above failed or did not recover"
 
 # Ready time after 10 us, 10 ms and 50 ms supply ramps and after en rising, every corner; and over
 # five mismatch samples at tt.
 ready: cells/sbp_channel.spice
-	@for c in tt ss_cold ff_hot; do for r in 10u 10m 50m; do \
-	  signoff sim $(CONFIG) ready --corner $$c --samples 0 --schematic --at tramp=$$r --out build/signoff/ready.$$c.$$r || true; done; done
-	signoff sim $(CONFIG) ready --corner tt --samples 5 --schematic --out build/signoff/ready.tt_mismatch || true
+	@{ for c in tt ss_cold ff_hot; do for r in 10u 10m 50m; do \
+	  echo "signoff sim $(CONFIG) ready --corner $$c --samples 0 --schematic --at tramp=$$r --out build/signoff/ready.$$c.$$r"; done; done; \
+	  echo "signoff sim $(CONFIG) ready --corner tt --samples 5 --schematic --out build/signoff/ready.tt_mismatch"; } | $(RUN_ALL) || echo "ready: the runs listed above failed"
 
 # Each block's shortest bench and the channel's short row benches at the crossings of the ranges
-# (benches/crossings.toml); a row's own supplies (at) replace the corner's. A failed run is
-# listed, and the rest still run.
+# (benches/crossings.toml); a row's own supplies (at) replace the corner's.
 CROSSINGS := ff_hot_lv ss_hot ff_cold ff_cold_lv ss_rc_low ff_rc_high
 crossings: cells/sbp_channel.spice $(LAYOUT_GDS)
-	@for c in $(CROSSINGS); do for b in ota_ol bias_op pr_dc vref_op settle_hold settle_sw ac noise stab startup tran headroom; do \
-	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/signoff/crossings/$$b.$$c || echo "crossings: $$b at $$c failed"; done; done
-	@for c in $(CROSSINGS); do signoff sim benches/crossings.toml ready --corner $$c --samples 0 --schematic \
-	  --out build/signoff/crossings/ready.$$c || echo "crossings: ready at $$c failed"; done
+	@{ for c in $(CROSSINGS); do for b in ota_ol bias_op pr_dc vref_op settle_hold settle_sw ac noise stab startup tran headroom; do \
+	  echo "signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/signoff/crossings/$$b.$$c"; done; \
+	  echo "signoff sim benches/crossings.toml ready --corner $$c --samples 0 --schematic --out build/signoff/crossings/ready.$$c"; done; } | $(RUN_ALL)
 
-# The README's results table, typed out from the last `signoff run` (doc/results_table.py).
-readme-table:
+# The real-number model at every corner: its parameters from the corner's block runs, tones and
+# the 10 s ECG-like record (model/model_bench.py, the bench `model`).
+model: cells/sbp_channel.spice $(LAYOUT_GDS)
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$c --samples 0 --out build/signoff/model.$$c || exit 1; done
+
+# A 20 s noise record of the model at every corner, from the parameters of the last `signoff run`:
+# too long for CI. Each corner's figures go to build/signoff/model_noise.CORNER.log; a corner that
+# fails is listed, and the rest still run.
+MODEL_RUNS := build/signoff/skybiopot/spec/model
+model-noise: $(PY)
+	@mkdir -p build/signoff; for cv in tt:1.5 ss_cold:1.35 ff_hot:1.8; do c=$${cv%%:*}; \
+	  $(PY) model/long_noise.py $(MODEL_RUNS)/$$c/record/sbp_params.svh --vdd $${cv#*:} \
+	  --out build/signoff/model_noise.$$c > build/signoff/model_noise.$$c.log || echo "model-noise: $$c failed"; \
+	  cat build/signoff/model_noise.$$c.log; done
+
+# Supply rejection at 100 Hz and the reference's own noise through the channel, every corner.
+psrr: cells/sbp_channel.spice $(LAYOUT_GDS)
+	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) psrr --corner $$c --samples 0 --out build/signoff/psrr.$$c || exit 1; done
+
+# The README's results and the datasheet's tables, typed out from the last `signoff run`, `make
+# blocks`, `make psrr` and `make model-noise`; the datasheet's curves (doc/*.png) from the first two.
+datasheet: $(PY)
 	python3 doc/results_table.py
+	$(PY) doc/datasheet_tables.py
+
+curves: $(PY)
+	mkdir -p build/signoff/psrr_runs
+	for c in tt ss_cold ff_hot; do ln -sfn ../psrr.$$c/spec/psrr/$$c build/signoff/psrr_runs/$$c; done
+	$(PY) doc/plot_curves.py --psrr build/signoff/psrr_runs
 
 clean:
 	rm -rf build

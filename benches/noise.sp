@@ -41,13 +41,15 @@ Vcsg csg 0 -0.6
 
 .control
 set ok = 1
-* spot densities at exactly 1, 10, 100 Hz and 1 kHz (simulated part)
-noise v(out, vref) Vsig dec 1 1 1k
+* spot densities at exactly 1, 10, 100 Hz and 1 kHz (simulated part), and the density for the
+* datasheet's plot
+noise v(out, vref) Vsig dec 10 1 1k
 setplot noise1
 let vn1hz_nv = inoise_spectrum[0]*1e9
-let vn10hz_nv = inoise_spectrum[1]*1e9
-let vn100hz_nv = inoise_spectrum[2]*1e9
-let vn1khz_nv = inoise_spectrum[3]*1e9
+let vn10hz_nv = inoise_spectrum[10]*1e9
+let vn100hz_nv = inoise_spectrum[20]*1e9
+let vn1khz_nv = inoise_spectrum[30]*1e9
+wrdata noise_density.txt inoise_spectrum
 echo "vn1hz_nv = $&vn1hz_nv"
 echo "vn10hz_nv = $&vn10hz_nv"
 echo "vn100hz_nv = $&vn100hz_nv"
@@ -61,7 +63,6 @@ if $same = 0
   set ok = 0
 end
 print all > noise_contrib.txt
-wrdata noise_density.txt inoise_spectrum
 
 * operating point of the channel
 delete all

@@ -1,7 +1,7 @@
 skybiopot power: supply power of the whole channel, enabled and disabled
 * Row power (power.p_uw) at tt. From the quiescent point with en high, the mean supply current
 * over 3 to 4 ms (no signal, 300 mV electrode offset, 1 pF SAR load); then en falls at 4 ms and
-* the disabled current is the mean over 9 to 10 ms (a recorded figure, plan: <= 100 nA).
+* the disabled current is the mean over 9 to 10 ms (a recorded figure, budget <= 100 nA).
 * Taken from a transient, never from the operating point (a self-biased loop can sit wrong there).
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Time for the channel to be ready: the post script of the ready and estep benches.
-
-The deck writes three columns on a uniform grid with wrdata: time, out - vref, and the
-differential input v(elec+) - v(elec-) less its DC (the tone alone). After the event at
-t0 (supply ramp, en rising, electrode step), the channel is ready once, at every later
-sample, out - vref stays within
-
-    |out - vref - G * vin| <= offset_mv + (10^(0.5/20) - 1) * G * |vin|_peak
-
-of its ideal value: out within 50 mV of vref (offset_mv) and the tone's gain within 0.5 dB of
-G = 100 (40 dB). With `--vin-ref T`, the ideal value is G * (vin - vin(T)): a channel whose
-inputs were held and released at T (the settle switches) takes the input at T as its zero, so
-its output is referred to that instant; T may be @FILE. The gain term of the band stays that of
-the tone's own peak. It prints `NAME_ms = (last time outside the band) - t0` in milliseconds,
-0 if never outside. A record that ends outside the band (within its last settle window) has
-not settled: no figure, exit 1. Usage:
-    settle.py FILE --t0 SECONDS [--until SECONDS] [--name t_ready] [--gain 100]
-              [--offset-mv 50] [--window 0.1] [--vin-ref SECONDS]
-Only the samples from t0 to `until` (default: the record's end) are judged. `--t0 @NAME`
-reads t0 from the file NAME (a number that the deck wrote). Files may be relative to
-$SIGNOFF_DIR.
-"""
+"""Time for the channel to be ready after an event: the post script of the ready and estep benches."""
 import math
 import os
 import sys
@@ -69,6 +48,11 @@ def vin_at(rows, t):
     raise RecordError(f"vin-ref time {t:g} s not found")
 
 
+# The record holds time, out - vref and the tone alone (vin). After t0 the channel is ready
+# once out - vref stays, at every later sample, within
+#     |out - vref - G (vin - vin(T))| <= offset_mv + (10^(0.5/20) - 1) G |vin|_peak
+# where T is the release (vin_ref) or 0. The figure is the last time outside that band less t0,
+# and a record that ends outside the band gives none.
 def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.1, until=None, vin_ref=None):
     """Seconds from t0 to the last sample outside the band; None if the record ends outside
     it (the last `window` seconds before `until` must be inside)."""

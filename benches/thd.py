@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""THD of a periodic record: the post script of the thd bench.
-
-Reads the two-column file (time, value) that the deck writes with wrdata, keeps the last
-PERIODS whole periods of the fundamental F0, takes each harmonic's amplitude by a discrete
-Fourier sum over exactly those periods, and prints
-
-    thd_pct = 100 * sqrt(sum_{k=2..10} A_k^2) / A_1
-
-with the fundamental's amplitude. Usage: thd.py [FILE] [--f0 HZ] [--periods N]; FILE defaults
-to $SIGNOFF_DIR/thd_wave.txt. Anything it cannot read makes it exit non-zero with a message.
-"""
+"""THD of a periodic record, the post script of the thd bench."""
 import math
 import os
 import sys
@@ -74,6 +64,8 @@ def thd_pct(amps):
     return 100 * math.sqrt(sum(a * a for a in amps[1:])) / amps[0]
 
 
+# thd_pct = 100 sqrt(sum over k = 2..10 of A_k^2) / A_1, each A_k a discrete Fourier sum over
+# the last whole periods of f0
 def main(argv):
     args = list(argv[1:])
     f0, periods = 100.0, 5

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Types out cells/sbp_channel.spice: the channel's capacitor arrays and its top level.
+"""Types out cells/sbp_channel.spice, the channel's top level with its capacitor arrays.
 
-The input and feedback capacitors are arrays of one 0.5 pF cap_mim_m3_1 unit, one instance a
-unit (the kit's `mult` does not multiply a MIM's capacitance, and `m=` on a subcircuit can be
-dropped by ngspice), so the netlist is regular and long: this script writes it. Run it with
-`python3 cells/gen_channel.py` (the Makefile does); the output names this script in its header.
+Each 0.5 pF cap_mim_m3_1 unit is its own instance, because the kit's mult does not multiply a
+MIM's capacitance and ngspice can drop m= on a subcircuit.
 """
 import pathlib
 import sys

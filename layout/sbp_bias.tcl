@@ -67,7 +67,7 @@ namespace eval sbp_bias {
         units internal
         file mkdir $dir
         load sbp_bias
-        # a rebuild in the same session starts from an empty cell
+        # a rebuild in the same Magic run starts from an empty cell
         select top cell
         select area
         delete

@@ -1,8 +1,4 @@
-"""Measurements on block benches and on the model's records, for model/model_bench.py.
-
-Each function takes plain lists and raises MeasureError when its input cannot give the figure,
-so that the bench fails rather than print a wrong number.
-"""
+"""Measurements on block benches and on the model's records, for model/model_bench.py."""
 import math
 import re
 

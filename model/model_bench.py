@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """The model bench: sbp_channel.sv's parameters from block simulations at one corner, then the model.
 
-It runs core_ol, pr_dc and a unit capacitor through the corner's header and netlist, counts the
-capacitor units in cells/sbp_channel.spice, writes the model's parameters, and runs the model in
-Icarus: tones for its upper -3 dB frequency and a 10 s ECG-like record with a 300 mV electrode
-step. The ac bench on the same netlist gives the transistors' f_LP to compare with.
+The transistors' f_LP comes from the ac bench on the same netlist, never from the model's inputs.
 """
 import argparse
 import math
@@ -211,7 +208,7 @@ def write_parameters(p, path):
         f.write("    " + ",\n    ".join(items) + "\n")
 
 
-def tone_plan(f_est, path):
+def tone_list(f_est, path):
     """20 Hz for the midband, then 40 tones a decade from f_est / 3 to 3 f_est."""
     tau = 1 / (2 * math.pi * f_est)
     freqs = [20.0] + [f_est / 3 * 10 ** (k / 40) for k in range(int(40 * math.log10(9)) + 1)]
@@ -243,8 +240,8 @@ def main(argv):
 
         # tones, noise off
         write_parameters(dict(p, NOISE=0, DT=args.tone_dt), os.path.join(run_dir, "sbp_params.svh"))
-        tone_plan(eq["f_lp_param_hz"], os.path.join(run_dir, "tones_plan.txt"))
-        icarus("tb_tones", run_dir, run_dir, vdd, ["+plan=tones_plan.txt", "+rec=tones.txt"])
+        tone_list(eq["f_lp_param_hz"], os.path.join(run_dir, "tones_list.txt"))
+        icarus("tb_tones", run_dir, run_dir, vdd, ["+tones=tones_list.txt", "+rec=tones.txt"])
         gains = measure.tone_gains(read_rows(os.path.join(run_dir, "tones.txt"), 4))
         f_lp_model = measure.upper_corner(gains)
         gain_db = 20 * math.log10(gains[min(gains)])

@@ -59,7 +59,7 @@ module tb_record;
     vdd = VDD;
     vss = 0.0;
     en = 1'b0;
-    t_next = 0.0;
+    t_next = T_SAMPLE;
     #(dut.DT * 0.5e9);  // inputs move between the model's steps
     while ($realtime * 1.0e-9 < T_END) begin
       t = $realtime * 1.0e-9;

@@ -14,20 +14,20 @@ module tb_tones;
 
   localparam real PI = 3.14159265358979;
 
-  // each line of the plan: frequency, settling time and measured time in s, samples
+  // each line of the tone list: frequency, settling time and measured time in s, samples
   real f, t_settle, t_meas, t0, t, vin;
-  integer n, plan, rec, code;
-  string plan_name, rec_name;
+  integer n, tone_list, rec, code;
+  string list_name, rec_name;
 
   initial begin
-    if (!$value$plusargs("plan=%s", plan_name) || !$value$plusargs("rec=%s", rec_name)) begin
-      $display("tb_tones: +plan=FILE and +rec=FILE are needed");
+    if (!$value$plusargs("tones=%s", list_name) || !$value$plusargs("rec=%s", rec_name)) begin
+      $display("tb_tones: +tones=FILE and +rec=FILE are needed");
       $fatal(1);
     end
-    plan = $fopen(plan_name, "r");
+    tone_list = $fopen(list_name, "r");
     rec = $fopen(rec_name, "w");
-    if (plan == 0 || rec == 0) begin
-      $display("tb_tones: cannot open %s or %s", plan_name, rec_name);
+    if (tone_list == 0 || rec == 0) begin
+      $display("tb_tones: cannot open %s or %s", list_name, rec_name);
       $fatal(1);
     end
 
@@ -38,10 +38,10 @@ module tb_tones;
     en = 1'b1;
     #(dut.T_HOLD * 2.0e9);
 
-    while (!$feof(plan)) begin
-      code = $fscanf(plan, "%f %f %f %d\n", f, t_settle, t_meas, n);
+    while (!$feof(tone_list)) begin
+      code = $fscanf(tone_list, "%f %f %f %d\n", f, t_settle, t_meas, n);
       if (code != 4) begin
-        $display("tb_tones: unreadable line in %s", plan_name);
+        $display("tb_tones: unreadable line in %s", list_name);
         $fatal(1);
       end
       t0 = $realtime * 1.0e-9;

@@ -1,26 +1,9 @@
 #!/usr/bin/env python3
-"""Fit the all-region gm/ID law to ngspice sweeps of the kit's devices.
+"""Fits the all-region gm/ID law (n and I0) to ngspice sweeps of the kit's devices.
 
-    gm/ID = 2 / (n phiT (1 + sqrt(1 + IC))),      IC = ID / (I0 W/L)
-
-n is the slope factor and I0 the specific current per square.  The inverse of the same law
-(the unified charge-control relation, zero at IC = 3) gives the gate voltage:
-
-    Vgs = VT0 + n phiT (sqrt(1 + IC) - 2 + ln(sqrt(1 + IC) - 1))
-
-Per swept device (type, W, L, nf) and corner this script fits n and I0 (least squares in
-ln gm/ID over 0.01 <= IC <= 30), then VT0, and two monomials in IC used by the sizing
-program: the Early voltage VA = ID/gds = a IC^b and the gate capacitance per area
-Cgg/(W L) = c IC^d.  It also copies each device's flicker parameters (noia, ef, toxe) out of
-the kit's model file, from the bin that the device falls in.
-
-Reference: M. Goswami, S. Kundu, "Semi-Empirical Optimization of CMOS Low-noise Amplifier for
-Biomedical Data Acquisition" (slides: All-Inversion Region MOS Model) for the gm/ID law in IC.
-
-Usage (from the repository root):
-    python sizing/gmid_fit.py               # sweep tt, ss_cold, ff_hot with ngspice, then fit
-    python sizing/gmid_fit.py --from-csv    # fit the sweeps already in build/sizing/ (or DIR)
-Writes build/sizing/sweep_<corner>.csv and sizing/gmid_fit.toml (generated).
+For each swept device and corner it also fits VT0, the Early voltage and the gate capacitance
+per area as monomials in IC, and copies the device's flicker parameters from the kit. The
+results go to sizing/gmid_fit.toml for the sizing program.
 """
 
 import argparse
@@ -84,6 +67,10 @@ def phi_t(temp_c):
     return K_B * (temp_c + 273.15) / Q
 
 
+# gm/ID = 2 / (n phiT (1 + sqrt(1 + IC))) with IC = ID / (I0 W/L), and its inverse
+# Vgs = VT0 + n phiT (sqrt(1 + IC) - 2 + ln(sqrt(1 + IC) - 1)), after M. Goswami and S. Kundu,
+# "Semi-Empirical Optimization of CMOS Low-noise Amplifier for Biomedical Data Acquisition",
+# slides, section All-Inversion Region MOS Model
 def gmid_law(ic, n, temp_c):
     """gm/ID of the all-region law (1/V)."""
     return 2.0 / (n * phi_t(temp_c) * (1.0 + np.sqrt(1.0 + np.asarray(ic, dtype=float))))

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Size sbp_ota by inversion coefficient with a geometric program, and check it in ngspice.
+"""Sizes sbp_ota by inversion coefficient with a geometric program, and checks it in ngspice.
 
-Each device is described by its inversion coefficient and the all-region law fitted by
-gmid_fit.py, replaced over its IC range by monomials, so that every constraint of the OTA is a
-posynomial in the currents, widths and Cc; the program minimises the supply current over the
-swept lengths. It then evaluates the OTA as built (cells/sbp_ota.spice) with the same model and
-prints each estimate beside the block bench ota_ol run through signoff sim.
+Each device's all-region law (gmid_fit.py) is replaced over its IC range by monomials, so that
+every constraint of the OTA is a posynomial and the program minimises the supply current. The
+OTA as built is then evaluated with the same model beside the block bench ota_ol.
 """
 
 import argparse

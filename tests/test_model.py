@@ -36,10 +36,10 @@ def run(tmp_path, top, params, plusargs=(), top_params=()):
 
 
 def tones(tmp_path, params, freqs):
-    with open(tmp_path / "plan.txt", "w") as f:
+    with open(tmp_path / "tone_list.txt", "w") as f:
         for fr in freqs:
             f.write(f"{fr:.6e} {max(2e-3, 2 / fr):.6e} {3 / fr:.6e} 96\n")
-    run(tmp_path, "tb_tones", dict(params, NOISE=0, DT=1e-6), ["+plan=plan.txt", "+rec=tones.txt"])
+    run(tmp_path, "tb_tones", dict(params, NOISE=0, DT=1e-6), ["+tones=tone_list.txt", "+rec=tones.txt"])
     return measure.tone_gains(model_bench.read_rows(str(tmp_path / "tones.txt"), 4))
 
 

@@ -1,8 +1,4 @@
-"""Tests of sizing/gmid_fit.py and sizing/gp_size.py (fast: no ngspice).
-
-Inputs written by the project for these tests: tests/cases/sizing_garbled_header.csv (a sweep
-with two columns missing) and tests/cases/sizing_garbled_values.csv (a text value in a row).
-"""
+"""Tests of sizing/gmid_fit.py and sizing/gp_size.py, without ngspice."""
 import math
 import os
 import sys

@@ -21,15 +21,15 @@ schematic-level ngspice runs unless a note says otherwise.
    to 1-3% (ota_ol against ac at tt, ss_cold, ff_hot).
 5. **Falling-edge slew measure failed.** Cause: open loop after saturation the output does not
    slew linearly. Fix: the rising edge only, the slower one (M7 into Cc and the load).
-6. **Tail and second-stage currents moved from the plan** (tail 20 units = 5 uA, not 16;
+6. **Tail and second-stage currents moved from the first budget** (tail 20 units = 5 uA, not 16;
    second-stage load 2 units = 0.5 uA, not 8). Cause: with the mirror bounded at IC >= 1 and
    L <= 20 um, the mirror's flicker noise binds at 1 Hz at ff_hot; the pair current that meets it
    is 2.5 uA per device, and the second stage only has to slew (20 V/ms). Not a failure of a row:
-   the plan's split was a first guess. Kept; power is 10.8 uW at tt (power bench).
+   the first split was a guess. Kept; power is 10.8 uW at tt (power bench).
 
 ## Pseudo-resistor and reference (sbp_pseudores, sbp_vref)
 
-7. **R0 at ff_hot below the plan's 1.3 Tohm budget** (0.98 Tohm, pr_dc at ff_hot). Cause:
+7. **R0 at ff_hot below its 1.3 Tohm budget** (0.98 Tohm, pr_dc at ff_hot). Cause:
    leakage along the edge of the smallest p+ drain, about 120x higher at 70 C than at 27 C.
    Fix: one element with its `a` end on the middle diffusion of a two-finger device (the least
    junction edge). f_HP at ff_hot is 0.23 Hz in the channel (ac bench), under the 0.5 Hz limit.
@@ -46,7 +46,7 @@ schematic-level ngspice runs unless a note says otherwise.
    behavioural model. First fix: a res_high_po divider. Fix now: the divider is res_xhigh_po at
    0.1 uA, and vref_op adds its 4kTR at vref and its body temperature coefficient by hand
    (vn_4ktr_uvrms, i_tc_ua); vref_xhigh keeps res_high_po as the noisy reference (note 38).
-12. **The plan's reference settling time was off by 1000** (0.9 Mohm x 10 pF is 9 us, not 9 ms).
+12. **The first estimate of the reference settling time was off by 1000** (0.9 Mohm x 10 pF is 9 us, not 9 ms).
    vref_op: t_settle 0.06 ms, 0.3 ms with xp's 51 pF on it. No extra divider current needed.
 
 ## The channel and its benches
@@ -67,7 +67,7 @@ schematic-level ngspice runs unless a note says otherwise.
    start-up node before the loop ran, and the loop took 0.55 ms to start. Fix: a weak sense
    device (L = 20 um) and a 0.2 pF MIM on the start-up node (bias_start: 2.4 / 3.7 / 1.6 us at
    tt / ss_cold / ff_hot).
-18. **The hold as the second review suggested it oscillated.** With the OTA biased, xp tied to
+18. **A hold with xn tied to out oscillated.** With the OTA biased, xp tied to
    vref and xn tied to out through a strong switch, the OTA is a unity follower with xn's 51 pF
    behind the switch: 2.5 degrees of phase margin with 10 kohm, 4 degrees with 1 Mohm (a Tian
    probe on the OTA alone, tt), and in the channel out swung +-0.3 V through the whole hold
@@ -85,7 +85,7 @@ schematic-level ngspice runs unless a note says otherwise.
    5 to 14 mV and the held nodes with it; after re-enable they had to travel 0.6 V (ready, tt:
    -280 mV on out 0.5 s after en rose). Fix: the divider is never gated (0.4 uA while disabled).
 21. **An RC timer on poly was 1000 times too fast.** 0.5 Mohm on 5 pF is 2.5 us, not 2.5 ms (the
-   same slip as the plan's reference time constant). Fix: a current timer on its own reference
+   same slip as the first reference time constant). Fix: a current timer on its own reference
    branch (1 uA while timing only, mirrored down 430 times into 7.6 pF).
 22. **The hold ended during the supply ramp.** The positive-feedback pull-up on the timer node,
    gated by inv1's output, was on while that output still lagged the ramp, and ended the hold at
@@ -231,3 +231,44 @@ schematic-level ngspice runs unless a note says otherwise.
    wider (6 um fingers, IC 0.16), which keeps Rz at 1/gm6 in weak inversion and lowers the stack
    top by about 40 mV: 132 mV there, phase margin 89.8 degrees (headroom and stab at ss_rc_low,
    ff_hot_lv and ff_rc_high, extracted core).
+
+## The real-number model
+
+45. **The model's f_LP from ota_ol's figures would read 14 / 36 / -9% off** (beta GBW with ota_ol's
+   GBW and Cp against the ac bench, tt / ss_cold / ff_hot). Cause: ota_ol biases the OTA from an
+   ideal 0.5 uA, so it misses the bias cell's spread over the corners (GBW 431 kHz against the
+   drawn core's 341 kHz at ss_cold). Fix: the model bench takes its OTA figures from core_ol, the
+   drawn core with its own bias, on the same extracted netlist as the channel.
+46. **With core_ol's figures, beta GBW still read 9 / 7 / 13% high.** Cause: the pair's gate
+   capacitance goes to a tail that follows the inputs, so part of xn's swing reaches xp, which in
+   the channel floats on Cin+ (a loop-gain run with an injection at Cf-: xp / xn = 0.118, crossing
+   at 3.54 kHz where |A| beta alone would put it at 4.0 kHz). Fix: core_ol also prints cpd_pf,
+   the part of xn's capacitance that bridges to xp (6.8 pF, with -1.6 pF to ground: 5.2 pF in all),
+   and the model carries it as a capacitor between xp and xn: -2.1 / -1.6 / -1.9%.
+47. **Backward Euler read the model's f_LP 1% low at a 1 us step** (3529 Hz against 3563 Hz
+   extrapolated from 0.5 and 0.25 us). Fix: the tones run at 0.5 us (0.4% low).
+48. **The record ran at 1.5 V at every corner** (tb_record's default), so at ff_hot out never
+   reached a rail and the recovery read 0 s. Fix: the bench passes the corner's supply to both
+   testbenches and fails when the record's vref is not 0.4 vdd.
+49. **The record did not recover within 7 s at ss_cold** with out clipped 0.15 V inside the rails, a
+   guess. Cause: PR- recharges xn with a current exponential in the voltage across it, which the
+   guess cut by e^(0.1 / 0.043). Fix: the bench measures the core's rails open loop (within 2 mV
+   of each supply): 1.7 s at ss_cold.
+50. **The model's flicker test failed on one 6 Hz bin** (12.3 against 7.5). Cause: a 2 s record gives
+   one bin there with about 30% scatter; a 8 s record showed the spectrum within 10% from 2 Hz to
+   600 Hz. Fix: the test averages bands (5 to 20 Hz and 100 to 500 Hz).
+51. **The noise row gave no value at any corner** after the bench began to write its density for
+   the datasheet ("no such vector inoise_spectrum"). Cause: `wrdata` ran while the integrated-noise
+   plot was current, and the spectrum plot of a run with a summary interval holds one row. Fix:
+   the first, spot-density run sweeps 10 points a decade from 1 Hz to 1 kHz and writes the density.
+
+## The datasheet's runs
+
+52. **The psrr bench's reference term gave no figure** ("indexing a scalar"). Cause: `ac lin 2 10
+   100` held one point in that plot, so `hrf[1]` did not exist. Fix: the reference run sweeps 20
+   points a decade from 0.5 Hz to 1 kHz and integrates both powers by trapezoids, which also
+   weights the rising rejection over the band (0.157% at tt, where 10 Hz alone gave 0.011%).
+53. **Two make targets started at once rebuilt the layout at the same time** (both found the GDS
+   older than an edited script, and each rule empties build/layout first). Cause: the GDS rule is
+   not safe to run twice at once. Fix: `make layout` once before starting parallel targets; the
+   runs made during the overlap were discarded and made again.
