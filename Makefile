@@ -15,7 +15,7 @@ RUN_ALL = xargs -P $(JOBS) -I{} sh -c '{} > /dev/null 2>&1 || { echo "failed: {}
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/sbp_core.gds build/layout/sbp_ota.gds build/layout/sbp_bias.gds
 
-.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready blocks crossings model model-noise psrr curves datasheet clean
+.PHONY: all tt test pytest signoff layout venv sizing prsweep headroom estep ready blocks crossings model model-noise model-linearity thd-corners psrr curves datasheet clean
 
 all: tt
 
@@ -111,12 +111,25 @@ model-noise: $(PY)
 	  --out build/signoff/model_noise.$$c > build/signoff/model_noise.$$c.log || echo "model-noise: $$c failed"; \
 	  cat build/signoff/model_noise.$$c.log; done
 
+# THD of a 5 mVpp 100 Hz input at the corners that the row leaves out (tt, ff_hot), no mismatch.
+thd-corners: cells/sbp_channel.spice $(LAYOUT_GDS)
+	@for c in tt ff_hot; do signoff sim $(CONFIG) thd --corner $$c --samples 0 --out build/signoff/thd.$$c || exit 1; done
+
+# The model's linearity at every corner: gain and THD of a 100 Hz tone from 1 to 20 mVpp, and the
+# largest amplitude within 1% THD (model/linearity.py), in build/signoff/model_linearity.CORNER.log.
+model-linearity: $(PY)
+	@mkdir -p build/signoff; for cv in tt:1.5 ss_cold:1.35 ff_hot:1.8; do c=$${cv%%:*}; \
+	  $(PY) model/linearity.py $(MODEL_RUNS)/$$c/record/sbp_params.svh --vdd $${cv#*:} \
+	  --out build/signoff/model_linearity.$$c > build/signoff/model_linearity.$$c.log || echo "model-linearity: $$c failed"; \
+	  tail -n 1 build/signoff/model_linearity.$$c.log; done
+
 # Supply rejection at 100 Hz and the reference's own noise through the channel, every corner.
 psrr: cells/sbp_channel.spice $(LAYOUT_GDS)
 	@for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) psrr --corner $$c --samples 0 --out build/signoff/psrr.$$c || exit 1; done
 
-# The README's results and the datasheet's tables, typed out from the last `signoff run`, `make
-# blocks`, `make psrr` and `make model-noise`; the datasheet's curves (doc/*.png) from the first two.
+# The README's results and the datasheet's tables, typed out from the last `signoff run` and the
+# recorded runs (blocks, psrr, model-noise, model-linearity, thd-corners, ready, estep,
+# crossings); the datasheet's curves (doc/*.png) from the `signoff run` and `make psrr`.
 datasheet: $(PY)
 	python3 doc/results_table.py
 	$(PY) doc/datasheet_tables.py

@@ -125,7 +125,7 @@ def psrr_table(psrr):
     return "\n".join(out)
 
 
-def model_table(run, long_noise):
+def model_table(run, long_noise, linearity):
     params = [("C unit, fF", "param_c_unit_ff", ".1f"), ("A0, dB", "param_a0_db", ".2f"),
               ("GBW, kHz", "param_gbw_khz", ".1f"), ("C_D (bridge), pF", "param_c_d_pf", ".2f"),
               ("C_G, pF", "param_c_g_pf", ".2f"), ("G_PR at 0 V, fS", "param_g_pr_fs", ".4g"),
@@ -151,6 +151,11 @@ def model_table(run, long_noise):
         out.append(f"| {label} | " + " | ".join(", ".join(format(f[c][k], spec) for k in keys) for c in CORNERS) + " |")
     out.append("| noise of a 20 s record (`make model-noise`), uVrms | "
                + " | ".join(f"{lf[c]['vn_record_uvrms']:.3f}" for c in CORNERS) + " |")
+    lin = {c: figures(linearity[c], ["vin_thd1_mvpp", "thd_5mvpp_pct"]) for c in CORNERS}
+    out.append("| THD of a 5 mVpp 100 Hz input (`make model-linearity`), % | "
+               + " | ".join(f"{lin[c]['thd_5mvpp_pct']:.3f}" for c in CORNERS) + " |")
+    out.append("| largest 100 Hz input within 1% THD, 1 mVpp steps, mVpp | "
+               + " | ".join(f"{lin[c]['vin_thd1_mvpp']:.0f}" for c in CORNERS) + " |")
     return "\n".join(out)
 
 
@@ -241,6 +246,13 @@ def records_table(sim):
             return "none in 30 s"
         return ms(figures(post, ["t_rec_ms"])["t_rec_ms"])
 
+    thd = {c: figures(run_logs(sim / f"thd.{c}", "post.log"), ["thd_pct"])["thd_pct"] for c in ("tt", "ff_hot")}
+    with open(sim / "skybiopot/spec/values.csv") as f:
+        row = [float(r["value"]) for r in csv.DictReader(f) if r["row"] == "thd"]
+    if not row:
+        raise TableError("values.csv: no thd row")
+    out.append(f"| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | {thd['tt']:.3f} "
+               f"| {min(row):.3f} to {max(row):.3f} (the thd row, 20 samples) | {thd['ff_hot']:.3f} |")
     label = "estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms"
     out.append(f"| {label} | " + " | ".join(" / ".join(recovery(sim / f"estep.{c}.{st}") for st in steps)
                                            for c in CORNERS) + " |")
@@ -325,13 +337,14 @@ def main(argv):
     psrr = {c: sim / f"psrr.{c}/spec/psrr/{c}/run.log" for c in CORNERS}
     vref = {c: sim / f"vref_op.{c}/spec/vref_op/{c}/run.log" for c in CORNERS}
     long_noise = {c: sim / f"model_noise.{c}.log" for c in CORNERS}
+    linearity = {c: sim / f"model_linearity.{c}.log" for c in CORNERS}
     sheet = ROOT / "doc/datasheet.md"
     try:
         text = sheet.read_text()
         text = replace(text, "noise-budget", noise_table(run, psrr, vref))
         text = replace(text, "gain-error", gain_table(run))
         text = replace(text, "psrr", psrr_table(psrr))
-        text = replace(text, "model", model_table(run, long_noise))
+        text = replace(text, "model", model_table(run, long_noise, linearity))
         text = replace(text, "blocks", block_table(sim))
         text = replace(text, "core", core_table(sim / "sbp_core/report.json"))
         text = replace(text, "records", records_table(sim))

@@ -139,6 +139,44 @@ def tone(t, x, f):
     return complex(s, c)
 
 
+def thd(x, periods, harmonics=10):
+    """THD of x, sampled uniformly over exactly `periods` periods of its fundamental, as a ratio.
+
+    Each harmonic's amplitude is the DFT bin at k periods, so a whole number of periods needs no
+    window; the mean falls in bin 0 and is left out.
+    """
+    n = len(x)
+    if periods < 1 or n % periods:
+        raise MeasureError(f"thd: {n} samples are not a whole number of samples a period over {periods} periods")
+    if n // periods < 2 * harmonics + 2:
+        raise MeasureError(f"thd: {n // periods} samples a period, too few for {harmonics} harmonics")
+    if not all(math.isfinite(v) for v in x):
+        raise MeasureError("thd: a sample is not a finite number")
+
+    def amplitude(k):
+        w = 2 * math.pi * k * periods / n
+        re_ = sum(v * math.cos(w * j) for j, v in enumerate(x))
+        im_ = sum(v * math.sin(w * j) for j, v in enumerate(x))
+        return 2 * math.hypot(re_, im_) / n
+
+    fundamental = amplitude(1)
+    if fundamental <= 1e-9 * max(abs(v) for v in x):
+        raise MeasureError("thd: no fundamental")
+    return math.sqrt(sum(amplitude(k) ** 2 for k in range(2, harmonics + 1))) / fundamental
+
+
+def largest_within(values, limit):
+    """The largest key up to which every value, in key order, is within limit; None if the first is not."""
+    if not values:
+        raise MeasureError("largest within: no values")
+    largest = None
+    for key in sorted(values):
+        if not values[key] <= limit:
+            break
+        largest = key
+    return largest
+
+
 def tone_gains(records):
     """{f: |out| / |vin|} from (f, t, vin, out) rows, grouped by frequency."""
     groups = {}

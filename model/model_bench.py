@@ -95,12 +95,13 @@ def ngspice(name, title, body, run_dir, header, netlist):
     return measure.figures(done.stdout)
 
 
-def icarus(top, params_dir, run_dir, vdd, plusargs):
+def icarus(top, params_dir, run_dir, vdd, plusargs, top_params=()):
     exe = os.path.join(run_dir, f"{top}.vvp")
     sources = [os.path.join(MODEL, "sbp_channel.sv"), os.path.join(MODEL, f"{top}.sv")]
+    overrides = [f"-P{top}.VDD={vdd}"] + [f"-P{top}.{k}={v}" for k, v in top_params]
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-I", params_dir, "-o", exe, "-s", top,
-                                f"-P{top}.VDD={vdd}"] + sources,
+        build = subprocess.run(["iverilog", "-g2012", "-I", params_dir, "-o", exe, "-s", top]
+                               + overrides + sources,
                                capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
         if build.returncode != 0:
             raise MeasureError(f"iverilog {top}: {build.stderr.strip()}")

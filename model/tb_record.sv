@@ -21,8 +21,9 @@ module tb_record;
 
   localparam real PI = 3.14159265358979;
 
-  // P, Q, R, S and T waves: angle, amplitude and width of the Gaussian sum of the ECG model of
-  // McSharry et al. (2003), Table 1, integrated over the angle (amplitude a b^2)
+  // P, Q, R, S and T waves: angle, amplitude and width of the Gaussian sum of P. E. McSharry et
+  // al., "A dynamical model for generating synthetic electrocardiogram signals", IEEE Trans.
+  // Biomed. Eng. 50(3), 2003, Table 1, integrated over the angle (amplitude a b^2)
   real theta[5] = '{-PI / 3.0, -PI / 12.0, 0.0, PI / 12.0, PI / 2.0};
   real a[5] = '{1.2, -5.0, 30.0, -7.5, 0.75};
   real b[5] = '{0.25, 0.1, 0.1, 0.1, 0.4};

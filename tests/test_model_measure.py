@@ -219,3 +219,35 @@ def test_garbled_record_fails():
     import model_bench
     with pytest.raises(MeasureError, match="unreadable"):
         model_bench.read_rows(os.path.join(CASES, "model_record_garbled.txt"), 4)
+
+
+def test_thd_known_answer():
+    n, periods = 96, 3
+    x = [0.6 + 0.25 * math.sin(2 * math.pi * periods * j / n) + 0.0025 * math.sin(6 * math.pi * periods * j / n)
+         for j in range(n)]
+    assert measure.thd(x, periods) == pytest.approx(0.01, rel=1e-6)
+    # a second and a third harmonic add in power, whatever their order
+    y = [math.sin(2 * math.pi * periods * j / n) + 0.02 * math.cos(4 * math.pi * periods * j / n)
+         + 0.01 * math.sin(6 * math.pi * periods * j / n) for j in range(n)]
+    assert measure.thd(y, periods) == pytest.approx(math.sqrt(5) * 0.01, rel=1e-6)
+
+
+def test_thd_whole_periods_and_enough_samples_needed():
+    with pytest.raises(MeasureError):
+        measure.thd([math.sin(2 * math.pi * 3 * j / 95) for j in range(95)], 3)
+    with pytest.raises(MeasureError):
+        measure.thd([math.sin(2 * math.pi * 3 * j / 30) for j in range(30)], 3)
+    with pytest.raises(MeasureError):
+        measure.thd([0.5] * 96, 3)
+    with pytest.raises(MeasureError):
+        measure.thd([float("nan")] + [0.0] * 95, 3)
+
+
+def test_largest_within_stops_at_the_first_miss_in_either_order():
+    values = {1: 0.001, 2: 0.005, 3: 0.015, 4: 0.008}
+    assert measure.largest_within(values, 0.01) == 2
+    assert measure.largest_within(dict(reversed(list(values.items()))), 0.01) == 2
+    assert measure.largest_within({1: 0.02, 2: 0.001}, 0.01) is None
+    assert measure.largest_within({1: 0.001, 2: float("nan")}, 0.01) == 1
+    with pytest.raises(MeasureError):
+        measure.largest_within({}, 0.01)

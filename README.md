@@ -116,6 +116,8 @@ The datasheet also records the results of these targets, which CI does not run:
 | `make blocks` | every block bench at every corner |
 | `make model` | the model bench at every corner, on its own |
 | `make model-noise` | 20 s noise records of the model |
+| `make model-linearity` | the model's gain and THD for 1 to 20 mVpp at 100 Hz |
+| `make thd-corners` | the thd bench at tt and ff_hot, where the row does not run |
 | `make psrr` | supply rejection and the reference's noise through the channel |
 | `make headroom`, `make prsweep` | the rows' headroom bench and the pseudo-resistor's sweep, alone |
 | `make estep`, `make ready` | electrode steps and power-up on the schematic core |
@@ -130,7 +132,7 @@ Targets that run several benches take `JOBS=N` (4 by default), one ngspice threa
 |---|---|
 | `cells/` | the SPICE subcircuits, one block a file, hand-written except `sbp_channel.spice` (`cells/gen_channel.py` types it out) |
 | `layout/` | the Magic Tcl scripts of the core (`make layout` writes build/layout/*.gds) |
-| `model/` | the real-number model `sbp_channel.sv`, its testbenches, the model bench (`model_bench.py`, with `measure.py`) and the long noise record (`long_noise.py`) |
+| `model/` | the real-number model `sbp_channel.sv`, its testbenches, the model bench (`model_bench.py`, with `measure.py`), the long noise record (`long_noise.py`) and the linearity sweep (`linearity.py`) |
 | `benches/` | plain ngspice decks, one for each row (tran, ac, noise, cmrr, thd, power, stab, startup, nef, headroom) and the recorded runs (ready, estep, psrr), with the post scripts `thd.py` and `settle.py` |
 | `benches/blocks/` | one bench for each block |
 | `benches/crossings.toml` | the crossing corners |

@@ -27,21 +27,22 @@ loads), a block's schematic, or the real-number model (model/sbp_channel.sv).
 
 ## Operation
 
-With en high the bias starts first, then the OTA's first stage, and sbp_settle holds xp, xn and
-out at vref for t_hold (1.3 to 3.3 ms over the corners at 1.35 V, settle_hold, `make blocks`) before it lets the second stage run
-(its enc drives the core's run port). The first stage has settled by the time the inputs are
-released, so out starts at vref plus the OTA's offset times the noise gain (about 101), which
-the pseudo-resistors then remove at the high-pass rate. A supply that is still rising keeps the
-hold's timer at zero, so the hold ends t_hold after the supply has stopped rising, whatever the
-ramp. With en low the core is off and the three switches hold xp, xn and out at vref. The
-reference is never gated (60 nA while disabled at tt, power row's run), so that the held nodes cannot drift and
-the channel is ready again t_hold after en rises.
+With en high the bias starts, then the first stage of the OTA, and sbp_settle holds xp, xn and
+out at vref for t_hold before it lets the second stage run (its enc drives the run port of the
+core). t_hold is 0.9 to 3.3 ms over the corners and supplies (settle_hold, `make blocks`). The
+first stage has settled by the time the inputs are released, so out starts at vref plus the
+offset of the OTA times the noise gain (about 101), which the pseudo-resistors then remove at the
+high-pass rate. A supply that is still rising keeps the timer of the hold at zero, so the hold
+ends t_hold after the supply has stopped rising, whatever the ramp. With en low the core is off
+and the three switches hold xp, xn and out at vref. The reference is never gated (60 nA while
+disabled at tt, the power row's run), so that the held nodes cannot drift and the channel is
+ready again t_hold after en rises.
 
 While run is low the OTA clamps both pair drains and opens a switch in the source of M7, so that
-the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated pwell
-whose body is vref, which keeps their drains at zero bias and their leakage out of the inputs. The OTA runs a 5 uA tail and a 0.5 uA second stage,
-and each device of its input pair has 4992 um2 of gate, a size set by the offset that out shows
-after the release.
+the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated
+pwell whose body is vref, which keeps their drains at zero bias and their leakage out of the
+inputs. The OTA runs a 5 uA tail and a 0.5 uA second stage, and each device of its input pair has
+4992 um2 of gate, a size set by the offset that out shows after the release.
 
 ## Operating conditions
 
@@ -86,8 +87,9 @@ samples where a row has them). The netlist column says where each figure comes f
 | Real-number model's gain at 20 Hz, its own response, parameters from the corner's block runs | tt, ss_cold, ff_hot | 39.87 | 39.87 | 39.87 | dB | >= 39.5 <= 40.5 | model, parameters from the extracted core's block runs |
 <!-- characteristics:end -->
 
-Supply current is 6.86 uA enabled and 60 nA with en low (the reference alone), at tt (power
-bench). The stretch row nef is not met: the load mirror carries most of the input noise (below).
+The supply current is 6.86 uA enabled and 60 nA with en low (the reference alone) at tt, from
+the power row's run. The stretch row nef is not met, because the load mirror carries most of the
+input noise (noise budget below).
 
 ## Noise budget
 
@@ -159,15 +161,21 @@ further. It is small against the row's 0.5 dB.
 
 ## Curves
 
-Gain and phase of out - vref against frequency, extracted core (ac bench):
+The curves are drawn by `doc/plot_curves.py` (`make curves`) from the runs of the `signoff run`
+above and of `make psrr`. Gain and phase of out - vref against frequency, extracted core (the ac
+runs of the gain row):
 
 ![gain and phase](gain_phase.png)
 
-Input-referred noise density, extracted core, the simulated part (noise bench):
+Input-referred noise density, extracted core, the part that ngspice simulates (the noise row's
+runs):
 
 ![noise density](noise_density.png)
 
-The model's 10 s record at tt: an ECG-like input with a +300 mV step on inp at 3 s (model bench):
+The 10 s record of the model at tt, an ECG-like input with a +300 mV step on inp at 3 s (the
+model bench's run for model_flp). The beat is the Gaussian sum of P. E. McSharry et al., "A
+dynamical model for generating synthetic electrocardiogram signals" (IEEE Trans. Biomed. Eng.,
+2003), Table 1, scaled to a 1 mV R wave:
 
 ![model record](model_record.png)
 
@@ -261,6 +269,8 @@ model's.
 | record: recovery to the linear range, s | 0.049 | 1.73 | 0.00101 |
 | record: gain over its last 2 s, dB | 37.96 | 39.32 | 37.42 |
 | noise of a 20 s record (`make model-noise`), uVrms | 2.225 | 2.160 | 2.455 |
+| THD of a 5 mVpp 100 Hz input (`make model-linearity`), % | 0.095 | 0.007 | 0.751 |
+| largest 100 Hz input within 1% THD, 1 mVpp steps, mVpp | 9 | 11 | 5 |
 <!-- model:end -->
 
 The parameters come from the model bench in the `signoff run` at each corner; the figures below
@@ -271,7 +281,11 @@ headroom to the rails is where core_ol's open-loop output stops. The record's re
 measured to the output's linear range (100 mV inside the rails), and its gains are fitted to the
 ECG input over 1 to 3 s and over the last 2 s of the 10 s. The 20 s noise records (`make
 model-noise`) hold the inputs quiet and read the band's rms from the output's spectrum, with the
-electrode resistors' 4kTR added, against the equations' figure in the table.
+electrode resistors' 4kTR added, against the equations' figure in the table. The linearity runs
+(`make model-linearity`, model/linearity.py) step a 100 Hz tone from 1 to 20 mVpp at the corner's
+supply and read THD from the first ten harmonics over three whole periods. The model's only
+nonlinear parts are the rails and the exponential pseudo-resistors, so its THD says where those
+set in and leaves out the OTA's own distortion.
 
 ## Recorded runs
 
@@ -327,6 +341,7 @@ keeps out at vref until the channel works. The estep figure is the recovery to t
 | ready: after a 10 us / 10 ms / 50 ms supply ramp, ms | 0 / 0 / 1.5 | 0 / 0 / 0 | 0 / 0 / 0 |
 | ready: after en rises, ms | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | ready: worst of both over 5 mismatch samples, 10 us ramp, ms | 0 to 0 | - | - |
+| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | 0.117 | 0.068 to 0.074 (the thd row, 20 samples) | 0.722 |
 | estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms | 132 / 3065 / 0 / 1 | 2900 / none in 30 s / 177 / 0.5 | 3.5 / 48 / 15.5 / 1.5 |
 | estep: the same at 1.35 V, ms | - | - | 6 / 418.5 / 0 / 0 |
 <!-- records:end -->
@@ -377,6 +392,12 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   model's record shows this as a loss of about 2 dB on the ECG beat at tt and ff_hot for the rest
   of its 10 s. A channel that must recover within a second at 0 C needs a fast-reset mode that
   re-arms the settle hold on overload, and that mode is not built.
+- Distortion grows with the output swing because the pseudo-resistor across Cf- sees the whole
+  swing and conducts exponentially at its peaks. The thd row holds where it is set (ss_cold,
+  1.35 V, 0.075% at most), but at ff_hot, where that element conducts a hundred times more, a
+  5 mVpp 100 Hz input gives 0.72% on the transistors (`make thd-corners`, extracted core) and
+  0.75% in the model, and the model passes 1% from 6 mVpp (`make model-linearity`). At tt the two
+  read 0.12% and 0.09%, and the model stays within 1% up to 9 mVpp.
 - ngspice leaves three things silent, and each figure accounts for them as follows. The noise
   bench adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each,
   with G from copies at the operating point of the channel, shaped by the channel), and the noise
