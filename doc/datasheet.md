@@ -99,7 +99,7 @@ ngspice's per-generator contributions (`noise_contrib.txt`) by the place of each
 netlist. ngspice leaves three sources silent, and each is added in quadrature as follows. The
 noise bench adds the 4kTG of the pseudo-resistors and the settle switches, with G from copies at
 the channel's operating point, shaped by the channel (the "4kTG added" lines, part of the noise
-row). The reference's divider (res_xhigh_po) is the last line: its 4kTR at vref (vn_4ktr_uvrms,
+row). The last line is the reference's divider (res_xhigh_po), its 4kTR at vref (vn_4ktr_uvrms,
 vref_op, `make blocks`) times the part of a noise current into vref that reaches the input
 (ref_in_pct of the psrr bench, `make psrr`, 0.16% at tt). That line is not in the noise row.
 Powers add, so the shares sum to 100%, and the sum is set against the row.
@@ -224,7 +224,7 @@ differential gain over the supply's transfer at 100 Hz, so it is referred to the
 
 out follows vref, and vref is 0.4 vdd by design, so out alone carries 0.4 of any supply ripple.
 The ADC must therefore take vref as its reference for out (a pseudo-differential input, or a
-reference derived from the vref pin): 1 mVpp of 100 Hz ripple then reads as 0.1 uVpp at the
+reference derived from the vref pin). 1 mVpp of 100 Hz ripple then reads as 0.1 uVpp at the
 input, against 4 uVpp for an ADC that samples out against ground or its own reference. The
 rejection of out - vref falls to about 60 dB at 1 kHz (psrr.png, from the same runs).
 
@@ -275,7 +275,7 @@ model's.
 
 The parameters come from the model bench in the `signoff run` at each corner; the figures below
 them are the model's own. C_G is what is left of Cp to ground once the bridge C_D is taken out,
-and it comes out negative: the two are fitted to core_ol's two measurements (Cp and the swing
+and it comes out negative. Both are fitted to the two measurements of core_ol (Cp and the swing
 that the pair carries from xn to xp), and only their sum and C_D enter the equations. The
 headroom to the rails is where core_ol's open-loop output stops. The record's recovery time is
 measured to the output's linear range (100 mV inside the rails), and its gains are fitted to the
