@@ -19,6 +19,7 @@ Rsp elecp inp 10k
 Rsn elecn inn 10k
 Xch inp inn out vref en vdd 0 sbp_channel
 Cadc out 0 1p
+* the divider's noise current into vref, on for the reference run only
 Iref 0 vref dc 0 ac 0
 .save v(out) v(vref)
 .control

@@ -3,44 +3,43 @@ Design review of skybiopot
 
 The failing cases that the design review and the building of the channel showed, each with its
 severity, the fix (or the reason for none) and the row, bench or make target that covers it now.
+The numbers are the review's findings, and the row marked - was found while building the hold.
 Figures come from the ngspice runs named in the last column (``make`` targets run ``signoff sim``,
 rows run ``signoff run``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 34 28
+   :widths: 4 28 8 32 28
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - A regular pfet_01v8 input pair needs about 0.9 to 0.97 V of gate drive at 2 uA, more than the
+   * - 1
+     - A regular pfet_01v8 input pair needs about 0.9 to 0.97 V of gate drive at 2 uA, more than the
        0.81 V between vdd and vref at 1.35 V. The tail then leaves saturation and the pair starves.
      - blocker
      - The input pair is pfet_01v8_lvt (\|Vgs\| 0.46 V at ss_cold). The sizing program holds \|Vgs1\| +
        Vsd,sat5 <= vdd - vref at ss_cold as a constraint.
      - Row headroom (every saturated device of the extracted core at 1.35 V, each corner), rows cmrr
        and thd at 1.35 V, and ``sizing/gp_size.py``.
-   * - A short mirror load (L 4 um, IC 3 to 10) gives about 9 uVrms of flicker noise alone.
+   * - 2
+     - A short mirror load (L 4 um, IC 3 to 10) gives about 9 uVrms of flicker noise alone.
      - serious
      - The mirror is nfet_01v8 with L = 20 um at IC 1.0, and the sizing program uses the noia and ef of
        each device.
      - Row noise at every corner, with the spot densities of the noise bench and its per-device file
        ``noise_contrib.txt``.
-   * - Rz stays off when its gate is taken from a plain replica of M6. An nfet_01v8 tracking stack does
+   * - 3
+     - Rz stays off when its gate is taken from a plain replica of M6. An nfet_01v8 tracking stack does
        not fit at ss_cold, and a phase margin read at the first crossing misses a second crossing.
      - serious
      - Rz and its replica diode are nfet_01v8_lvt on a diode copy of M6. The stab bench reads every
        unity crossing and prints the worst margin and the gain margin.
      - Row pm at every corner (stab). ``make headroom`` prints the room from the stack to vdd.
-   * - Drain leakage of the settle switches put xp and xn 64 to 84 mV below vref at every corner. At ff
-       and 1.35 V the pair was 46 mV from triode, and CMRR fell to 44.9 dB in one sample.
-     - serious
-     - The switches sit in an isolated pwell whose body is vref, so their drains are at zero bias. The
-       mirror is wider (lower Vgs3), and the sizing program holds the margin at ff and 1.35 V.
-     - Row cmrr (20 samples, every corner, 1.35 V) and row headroom (>= 100 mV at every corner, 1.35
-       V), whose bench prints xp_vref_mv and xn_vref_mv.
-   * - A pseudo-resistor with gate and nwell on the same end rectifies. One polarity of a 300 mV
+   * - 4
+     - A pseudo-resistor with gate and nwell on the same end rectifies. One polarity of a 300 mV
        electrode step blocks the channel for hours.
      - blocker
      - The element of Harrison and Charles, with the gate on ``a`` and the nwell on ``b`` (the vref or
@@ -48,26 +47,15 @@ rows run ``signoff run``).
        (doc/design_notes.md, note 8).
      - ``make prsweep`` (pr_dc at every corner, ratio_pos and ratio_neg >= 100) and ``make estep``
        (+-300 mV on each electrode at tt and ss_cold, recovery time).
-   * - An AC sweep from 1 mHz cannot find f_HP at ss_cold, and the default gmin of ngspice (1e-12 S)
-       would set f_HP near 0.3 Hz.
-     - serious
-     - The ac bench sweeps from 1 uHz and prints no figure when a crossing is missing. The
-       configuration sets gmin = 1e-21 S, and the ac bench reruns with gmin 100 times lower.
-     - Row hp_corner at every corner, and ``f_hp_shift_pct`` from the ac bench (0.01% at tt).
-   * - A -300 mV step on elec+ blinds the channel for seconds at tt and longer at ss_cold, because only
-       the forward current of the pseudo-resistors recharges 51 pF.
-     - serious
-     - An overload detector that re-arms the hold is left to a later mode. Until then the recovery is
-       recorded at every corner and at ff, 1.35 V, and the case is listed in signoff/pending.
-     - ``make estep`` (schematic core), doc/datasheet.md, recorded runs, and ``estep_recovery`` in
-       signoff/pending.
-   * - After power-up or re-enable the input nodes start far from vref, and only the pseudo-resistors
+   * - 5
+     - After power-up or re-enable the input nodes start far from vref, and only the pseudo-resistors
        bring them back, which takes seconds.
      - serious
      - sbp_settle holds xp, xn and out at vref while en is low and for t_hold after. The core is off
        during the hold (next row).
      - ``make ready`` (t_ready_up_ms and t_ready_en_ms at every corner and over mismatch samples).
-   * - While the settle switches hold xp, xn and out at vref with the OTA biased, the OTA offset has no
+   * - -
+     - While the settle switches hold xp, xn and out at vref with the OTA biased, the OTA offset has no
        feedback. It drives up to about 0.6 uA into the 0.9 Mohm of vref and moves vref, xp and xn by up
        to 0.5 V.
      - serious
@@ -84,21 +72,40 @@ rows run ``signoff run``).
      - Rows hold_release (every corner) and hold_release_mismatch (20 samples), which require out -
        vref within 100 mV 0.5 ms after the release (settle_hold), and ``make ready`` at every corner
        and over five mismatch samples at tt.
-   * - hold_release_mismatch reached 100.6 mV at ff and 1.35 V.
-     - minor
-     - The pair doubled in area, since it is the dominant group (0.33 mV of Vth sigma against 0.10 mV
-       for the mirror). The first stage runs during the hold and both pair drains are clamped, so the
-       release adds no common-mode or gate-drain kick.
-     - Rows hold_release (1.35 and 1.8 V, every corner) and hold_release_mismatch (20 samples, every
-       corner, 1.35 V).
-   * - A start-up time measured against the final value of the same run passes a bias that never
+   * - 6
+     - A start-up time measured against the final value of the same run passes a bias that never
        starts.
      - serious
      - The start-up bench measures to 90% of n phiT ln(8)/Rs, with Rs from the sheet resistance of the
        kit at the corner. It prints i_bias_ua and gives no figure when a case never crosses.
      - Row startup at every corner, on the extracted core. The planted fault
        ``tests/faults/startup_removed.patch`` (Mst drawn without its drain contact) must fail it.
-   * - A supply ramp slower than the hold time (10 ms, en tied to vdd, ff_hot) ended the hold at vdd =
+   * - 7
+     - An AC sweep from 1 mHz cannot find f_HP at ss_cold, and the default gmin of ngspice (1e-12 S)
+       would set f_HP near 0.3 Hz.
+     - serious
+     - The ac bench sweeps from 1 uHz and prints no figure when a crossing is missing. The
+       configuration sets gmin = 1e-21 S, and the ac bench reruns with gmin 100 times lower.
+     - Row hp_corner at every corner, and ``f_hp_shift_pct`` from the ac bench (0.01% at tt).
+   * - 8
+     - A model whose f_LP is the f_LP of the channel itself compares the transistors with themselves.
+     - serious
+     - The model builds f_LP from block figures (GBW, A0 and Cp of the OTA in open loop), taken from
+       core_ol rather than ota_ol (doc/design_notes.md, notes 45 and 46), and never reads the f_LP of
+       the channel.
+     - Row model_flp at every corner (the model bench, model/model_bench.py), and the planted
+       fault ``cf_extra_unit_model`` (one unit too many in Cf-), which moves the model's gain and
+       fails row model_gain.
+   * - 9
+     - Some figures had no row that could fail them (the slew need, the loop gain at 100 Hz, pseudo-
+       resistor matching, junction noise, the missing well diode, and an NEF of about 8).
+     - minor
+     - The figures were corrected. The pseudo-resistor adds sky130_fd_pr__model__parasitic__diode_pd2nw
+       for its nwell, and the noise bench adds the junction noise (4kTG of each pseudo-resistor and
+       settle switch) that ngspice leaves silent.
+     - Row noise at every corner, and doc/datasheet.md, noise budget and known limits.
+   * - 10
+     - A supply ramp slower than the hold time (10 ms, en tied to vdd, ff_hot) ended the hold at vdd =
        0.81 V. That left xp 0.35 V below vref and the gain at 36 dB after 0.5 s.
      - serious
      - A supply-rise reset in sbp_settle holds the timer at zero while vdd rises, and the timer runs on
@@ -108,19 +115,30 @@ rows run ``signoff run``).
      - ``make ready`` with the power-up copy after 10 us, 10 ms and 50 ms ramps and the re-enable copy,
        at every corner (schematic core), ready in 0 to 1.5 ms. At ff_hot a 50 ms ramp still releases at
        about 1.4 V and recovers at once (doc/design_notes.md, note 34).
-   * - A model whose f_LP is the f_LP of the channel itself compares the transistors with themselves.
+   * - 11
+     - A -300 mV step on elec+ blinds the channel for seconds at tt and longer at ss_cold, because only
+       the forward current of the pseudo-resistors recharges 51 pF.
      - serious
-     - The model builds f_LP from block figures (GBW, A0 and Cp of the OTA in open loop), taken from
-       core_ol rather than ota_ol (doc/design_notes.md, notes 45 and 46), and never reads the f_LP of
-       the channel.
-     - Row model_flp at every corner (the model bench, model/model_bench.py).
-   * - Some figures had no row that could fail them (the slew need, the loop gain at 100 Hz, pseudo-
-       resistor matching, junction noise, the missing well diode, and an NEF of about 8).
+     - An overload detector that re-arms the hold is left to a later mode. Until then the recovery is
+       recorded at every corner and at ff, 1.35 V, and the case is listed in signoff/pending.
+     - ``make estep`` (schematic core), doc/datasheet.md, recorded runs, and ``estep_recovery`` in
+       signoff/pending.
+   * - 12
+     - Drain leakage of the settle switches put xp and xn 64 to 84 mV below vref at every corner. At ff
+       and 1.35 V the pair was 46 mV from triode, and CMRR fell to 44.9 dB in one sample.
+     - serious
+     - The switches sit in an isolated pwell whose body is vref, so their drains are at zero bias. The
+       mirror is wider (lower Vgs3), and the sizing program holds the margin at ff and 1.35 V.
+     - Row cmrr (20 samples, every corner, 1.35 V) and row headroom (>= 100 mV at every corner, 1.35
+       V), whose bench prints xp_vref_mv and xn_vref_mv.
+   * - 13
+     - hold_release_mismatch reached 100.6 mV at ff and 1.35 V.
      - minor
-     - The figures were corrected. The pseudo-resistor adds sky130_fd_pr__model__parasitic__diode_pd2nw
-       for its nwell, and the noise bench adds the junction noise (4kTG of each pseudo-resistor and
-       settle switch) that ngspice leaves silent.
-     - Row noise at every corner, and doc/datasheet.md, noise budget and known limits.
+     - The pair doubled in area, since it is the dominant group (0.33 mV of Vth sigma against 0.10 mV
+       for the mirror). The first stage runs during the hold and both pair drains are clamped, so the
+       release adds no common-mode or gate-drain kick.
+     - Rows hold_release (1.35 and 1.8 V, every corner) and hold_release_mismatch (20 samples, every
+       corner, 1.35 V).
 
 Interface and budget choices
 ----------------------------

@@ -88,10 +88,11 @@ extracted core and the schematic blocks at the same corner.
 
 The drawn core alone (`signoff run signoff/sbp_core.toml`) passes DRC, LVS and its row core_gbw.
 The planted faults (`tests/faults/`) are caught, each by the run of its configuration. One unit
-too many in Cf- fails the gain row (33.95 dB at ff_hot) and the model's gain row, because the
-model bench counts the units again and its gain parameter falls from 39.87 to 33.96 dB at tt. The
-start-up device drawn without its drain contact fails the start-up row (11.99 ms at ss_cold), and
-one pair finger on the wrong gate fails LVS of the core.
+too many in Cf- fails the gain row (33.95 dB at ff_hot, extracted core) and the model's gain row,
+because the model bench counts the units again and its gain parameter falls from 39.87 to 33.96 dB
+at tt (model). The start-up device drawn without its drain contact fails the start-up row (11.99 ms
+at ss_cold, extracted core), and one pair finger on the wrong gate fails LVS of the core. These
+figures come from the faults' runs in the same `signoff run`.
 
 ## Use
 
@@ -144,6 +145,6 @@ Targets that run several benches take `JOBS=N` (4 by default), one ngspice threa
 ## Open
 
 `signoff/pending` lists what is open, with a reason each. The stretch row nef is missed (7.06
-against 5, because of the load mirror's noise). The recovery after a -300 mV electrode step at
-0 C takes more than 30 s and needs a fast-reset mode that is not built (doc/datasheet.md, known
-limits).
+against 5 at tt, the nef row's run on the extracted core, because of the load mirror's noise). The
+recovery after a -300 mV electrode step at 0 C takes more than 30 s and needs a fast-reset mode
+that is not built (doc/datasheet.md, known limits).

@@ -27,16 +27,16 @@ loads), a block's schematic, or the real-number model (model/sbp_channel.sv).
 
 ## Operation
 
-With en high the bias starts, then the first stage of the OTA, and sbp_settle holds xp, xn and
-out at vref for t_hold before it lets the second stage run (its enc drives the run port of the
-core). t_hold is 0.9 to 3.3 ms over the corners and supplies (settle_hold, `make blocks`). The
-first stage has settled by the time the inputs are released, so out starts at vref plus the
-offset of the OTA times the noise gain (about 101), which the pseudo-resistors then remove at the
-high-pass rate. A supply that is still rising keeps the timer of the hold at zero, so the hold
-ends t_hold after the supply has stopped rising, whatever the ramp. With en low the core is off
-and the three switches hold xp, xn and out at vref. The reference is never gated (60 nA while
-disabled at tt, the power row's run), so that the held nodes cannot drift and the channel is
-ready again t_hold after en rises.
+With en high the bias starts, then the first stage of the OTA, and sbp_settle holds xp, xn and out
+at vref for t_hold before it lets the second stage run (its enc drives the run port of the core).
+t_hold is 0.9 to 3.3 ms over the corners and supplies (settle_hold, `make blocks`, the settle cell
+on the schematic core). The first stage has settled by the time the inputs are released, so out
+starts at vref plus the offset of the OTA times the noise gain (about 101), which the
+pseudo-resistors then remove at the high-pass rate. A supply that is still rising keeps the timer
+of the hold at zero, so the hold ends t_hold after the supply has stopped rising, whatever the
+ramp. With en low the core is off and the three switches hold xp, xn and out at vref. The reference
+is never gated (60 nA while disabled at tt, the power row's run on the extracted core), so that the
+held nodes cannot drift and the channel is ready again t_hold after en rises.
 
 While run is low the OTA clamps both pair drains and opens a switch in the source of M7, so that
 the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated
@@ -87,9 +87,9 @@ samples where a row has them). The netlist column says where each figure comes f
 | Real-number model's gain at 20 Hz, its own response, parameters from the corner's block runs | tt, ss_cold, ff_hot | 39.87 | 39.87 | 39.87 | dB | >= 39.5 <= 40.5 | model, parameters from the extracted core's block runs |
 <!-- characteristics:end -->
 
-The supply current is 6.86 uA enabled and 60 nA with en low (the reference alone) at tt, from
-the power row's run. The stretch row nef is not met, because the load mirror carries most of the
-input noise (noise budget below).
+The supply current is 6.86 uA enabled and 60 nA with en low (the reference alone) at tt, from the
+power row's run on the extracted core. The stretch row nef is not met, because the load mirror
+carries most of the input noise (noise budget below).
 
 ## Noise budget
 
@@ -382,35 +382,36 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
 
 <!-- limits:begin -->
 - The high-pass corner follows the junction leakage of the pseudo-resistors, which halves for about
-  every 6 C. It is 0.36 Hz at ff_hot, 0.0031 Hz at tt and 7.7e-5 Hz at ss_cold (hp_corner row).
-  At 0 C a corner that low leaves the recovery from an electrode-offset step to the forward
-  current of the pseudo-resistors, which falls with the voltage across them. After +300 mV on
-  elec+ the channel recovers in 132 ms at tt and 2.9 s at ss_cold, and after -300 mV in 3.1 s at
-  tt and not within 30 s at ss_cold (`make estep`, schematic core, recorded runs above). Once the
-  output is back, the common mode of the inputs still sits above vref, so the pseudo-resistors
+  every 6 C. It is 0.36 Hz at ff_hot, 0.0031 Hz at tt and 7.7e-5 Hz at ss_cold (hp_corner row,
+  extracted core). At 0 C a corner that low leaves the recovery from an electrode-offset step to
+  the forward current of the pseudo-resistors, which falls with the voltage across them. After +300
+  mV on elec+ the channel recovers in 132 ms at tt and 2.9 s at ss_cold, and after -300 mV in 3.1 s
+  at tt and not within 30 s at ss_cold (`make estep`, schematic core, recorded runs above). Once
+  the output is back, the common mode of the inputs still sits above vref, so the pseudo-resistors
   conduct far more than at 0 V and the high-pass corner stays high until it has decayed. The
   model's record shows this as a loss of about 2 dB on the ECG beat at tt and ff_hot for the rest
   of its 10 s. A channel that must recover within a second at 0 C needs a fast-reset mode that
   re-arms the settle hold on overload, and that mode is not built.
 - Distortion grows with the output swing because the pseudo-resistor across Cf- sees the whole
-  swing and conducts exponentially at its peaks. The thd row holds where it is set (ss_cold,
-  1.35 V, 0.075% at most), but at ff_hot, where that element conducts a hundred times more, a
-  5 mVpp 100 Hz input gives 0.72% on the transistors (`make thd-corners`, extracted core) and
-  0.75% in the model, and the model passes 1% from 6 mVpp (`make model-linearity`). At tt the two
-  read 0.12% and 0.09%, and the model stays within 1% up to 9 mVpp.
-- ngspice leaves three things silent, and each figure accounts for them as follows. The noise
-  bench adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each,
-  with G from copies at the operating point of the channel, shaped by the channel), and the noise
-  row includes it. The thermal noise of res_xhigh_po is the hand 4kTR of the divider through the
-  measured rejection of the channel, below 20 nVrms at the input and not in the row (noise
-  budget above). The kit's res_xhigh_po model has no temperature coefficient. The ratio of the
-  divider, and with it vref / vdd, does not depend on it because both legs are the same resistor,
-  and only the divider current moves (94 nA at ff_hot with the kit's coefficient applied by hand,
-  against 85 nA simulated, vref_op). The power row is set at tt, where the two agree.
+  swing and conducts exponentially at its peaks. The thd row holds where it is set (ss_cold, 1.35
+  V, 0.075% at most), but at ff_hot, where that element conducts a hundred times more, a 5 mVpp 100
+  Hz input gives 0.72% on the transistors (`make thd-corners`, extracted core) and 0.75% in the
+  model, and the model passes 1% from 6 mVpp (`make model-linearity`). At tt the two read 0.12% and
+  0.09%, and the model stays within 1% up to 9 mVpp.
+- ngspice leaves three things silent, and each figure accounts for them as follows. The noise bench
+  adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each, with G
+  from copies at the operating point of the channel, shaped by the channel), and the noise row
+  includes it. The thermal noise of res_xhigh_po is the hand 4kTR of the divider through the
+  measured rejection of the channel, below 20 nVrms at the input and not in the row (noise budget
+  above). The kit's res_xhigh_po model has no temperature coefficient. The ratio of the divider,
+  and with it vref / vdd, does not depend on it because both legs are the same resistor, and only
+  the divider current moves (94 nA at ff_hot with the kit's coefficient applied by hand, against 85
+  nA simulated, vref_op on the schematic). The power row is set at tt, where the two agree.
 - The model leaves out the input common-mode range of the OTA (0.29 to 0.90 V at tt and 1.35 V,
-  headroom row's run), the leakage and noise of the settle switches, and the second pole of the
-  OTA. It reads the large-step recovery within an order of magnitude of the transistors, not to a
-  percent, while its gain and f_LP match the transistors within 0.02 dB and 2.1%.
-- ngspice transients carry no device noise, so every noise figure of a time record comes from
-  the model.
+  headroom row's run, extracted core), the leakage and noise of the settle switches, and the second
+  pole of the OTA. It reads the large-step recovery within an order of magnitude of the
+  transistors, not to a percent, while its gain and f_LP match the transistors within 0.02 dB and
+  2.1%.
+- ngspice transients carry no device noise, so every noise figure of a time record comes from the
+  model.
 <!-- limits:end -->

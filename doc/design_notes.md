@@ -234,6 +234,9 @@ schematic-level ngspice runs unless a note says otherwise.
 
 ## The real-number model
 
+The figures of notes 45 to 51 come from the model bench, whose block runs and ac run use the
+extracted core in the channel, and from the model itself in Icarus.
+
 45. **The model's f_LP from ota_ol's figures would read 14 / 36 / -9% off** (beta GBW with ota_ol's
    GBW and Cp against the ac bench, tt / ss_cold / ff_hot). Cause: ota_ol biases the OTA from an
    ideal 0.5 uA, so it misses the bias cell's spread over the corners (GBW 431 kHz against the
@@ -263,6 +266,8 @@ schematic-level ngspice runs unless a note says otherwise.
    the first, spot-density run sweeps 10 points a decade from 1 Hz to 1 kHz and writes the density.
 
 ## The datasheet's runs
+
+The psrr bench of note 52 runs the channel with the extracted core.
 
 52. **The psrr bench's reference term gave no figure** ("indexing a scalar"). Cause: `ac lin 2 10
    100` held one point in that plot, so `hrf[1]` did not exist. Fix: the reference run sweeps 20
