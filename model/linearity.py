@@ -8,7 +8,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
-from long_noise import read_parameters  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 F_TONE = 100.0
@@ -26,7 +25,7 @@ def main(argv):
     args = ap.parse_args(argv)
 
     try:
-        p = read_parameters(args.params)
+        p = model_bench.read_parameters(args.params)
         p.update({"NOISE": 0, "DT": 1e-6})
         out = os.path.abspath(args.out)
         os.makedirs(out, exist_ok=True)

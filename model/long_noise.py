@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -12,26 +11,6 @@ from scipy import signal
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
-
-MODEL = os.path.dirname(os.path.abspath(__file__))
-
-
-def read_parameters(path):
-    """The override list that model_bench.write_parameters wrote, as a dict."""
-    p = {}
-    for line in open(path):
-        line = line.strip().rstrip(",")
-        if not line or line.startswith("//"):
-            continue
-        for item in line.split(","):
-            item = item.strip()
-            if not (item.startswith(".") and item.endswith(")") and "(" in item):
-                raise MeasureError(f"{path}: unreadable parameter: {item}")
-            name, value = item[1:-1].split("(", 1)
-            p[name] = int(value) if value.lstrip("-").isdigit() else float(value)
-    if not p:
-        raise MeasureError(f"{path}: no parameters")
-    return p
 
 
 def band_rms(f, density, lo, hi):
@@ -51,22 +30,16 @@ def main(argv):
     args = ap.parse_args(argv)
 
     try:
-        p = read_parameters(args.params)
+        p = model_bench.read_parameters(args.params)
         dt = 20e-6
         p.update({"NOISE": 1, "DT": dt})
         args.out = os.path.abspath(args.out)
         os.makedirs(args.out, exist_ok=True)
         model_bench.write_parameters(p, os.path.join(args.out, "sbp_params.svh"))
-        exe = os.path.join(args.out, "noise.vvp")
-        top = [f"-Ptb_record.{k}={v}" for k, v in (("VDD", args.vdd), ("T_END", args.seconds), ("R_WAVE", 0.0),
-                                                     ("T_STEP", 1e9), ("T_SAMPLE", dt))]
-        subprocess.run(["iverilog", "-g2012", "-I", args.out, "-o", exe, "-s", "tb_record"] + top
-                       + [os.path.join(MODEL, "sbp_channel.sv"), os.path.join(MODEL, "tb_record.sv")],
-                       check=True)
-        subprocess.run(["vvp", "-n", exe, "+rec=noise_record.txt"], cwd=args.out, check=True,
-                       stdout=subprocess.DEVNULL)
+        top = [("T_END", args.seconds), ("R_WAVE", 0.0), ("T_STEP", 1e9), ("T_SAMPLE", dt)]
+        model_bench.icarus("tb_record", args.out, args.out, args.vdd, ["+rec=noise_record.txt"], top_params=top)
         rec = np.loadtxt(os.path.join(args.out, "noise_record.txt"))
-    except (MeasureError, OSError, ValueError, subprocess.CalledProcessError) as e:
+    except (MeasureError, OSError, ValueError) as e:
         print(f"long_noise: {e}")
         return 1
 

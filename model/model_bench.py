@@ -209,6 +209,24 @@ def write_parameters(p, path):
         f.write("    " + ",\n    ".join(items) + "\n")
 
 
+def read_parameters(path):
+    """The override list that write_parameters wrote, as a dict."""
+    p = {}
+    for line in open(path):
+        line = line.strip().rstrip(",")
+        if not line or line.startswith("//"):
+            continue
+        for item in line.split(","):
+            item = item.strip()
+            if not (item.startswith(".") and item.endswith(")") and "(" in item):
+                raise MeasureError(f"{path}: unreadable parameter: {item}")
+            name, value = item[1:-1].split("(", 1)
+            p[name] = int(value) if value.lstrip("-").isdigit() else float(value)
+    if not p:
+        raise MeasureError(f"{path}: no parameters")
+    return p
+
+
 def tone_list(f_est, path):
     """20 Hz for the midband, then 40 tones a decade from f_est / 3 to 3 f_est."""
     tau = 1 / (2 * math.pi * f_est)

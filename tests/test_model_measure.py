@@ -251,3 +251,24 @@ def test_largest_within_stops_at_the_first_miss_in_either_order():
     assert measure.largest_within({1: 0.001, 2: float("nan")}, 0.01) == 1
     with pytest.raises(MeasureError):
         measure.largest_within({}, 0.01)
+
+
+def test_parameters_read_back_as_written(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+    import model_bench
+    p = {"N_INP": 100, "C_UNIT": 4.999e-13, "C_G": -1.59e-12, "SEED": 3}
+    model_bench.write_parameters(p, tmp_path / "p.svh")
+    back = model_bench.read_parameters(tmp_path / "p.svh")
+    assert back == pytest.approx(p, rel=1e-9)
+    assert isinstance(back["N_INP"], int) and isinstance(back["C_G"], float)
+
+
+def test_garbled_parameters_fail(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+    import model_bench
+    (tmp_path / "bad.svh").write_text("    .N_INP(100),\n    C_UNIT 5e-13\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_parameters(tmp_path / "bad.svh")
+    (tmp_path / "empty.svh").write_text("// nothing\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_parameters(tmp_path / "empty.svh")
