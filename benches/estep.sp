@@ -3,8 +3,9 @@ skybiopot estep: recovery of the channel after a 300 mV electrode step
 * 2 mVpp 20 Hz differential tone over the 300 mV electrode offset (10 kohm each side, 1 pF
 * load); at 0.1 s elec+ steps by stepp and elec- by stepn (the make target runs +-0.3 V on each
 * electrode). The deck writes time, out - vref and the tone to estep_wave.txt; benches/settle.py
-* prints t_rec_ms: the time until the gain is within 0.5 dB of 40 dB and out within 250 mV of
-* vref (the output's linear range) for good. No figure if the channel has not recovered by trec.
+* fits the 20 Hz tone and the mean in 50 ms windows and prints t_rec_ms: the start of the first
+* window from which on every window has the tone's gain within 0.5 dB of 40 dB (as a vector, so
+* in phase too) and its mean within 100 mV of vref. No figure if the last window fails.
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
 .param stepp = 0

@@ -5,7 +5,8 @@ skybiopot ready: time from power-up and from re-enable to a working channel
 * The 2 mVpp 20 Hz tone starts at tone_t0, after both releases, so the held inputs take a zero
 * input as their reference. trtol = 1 and a 10 us step: the default tolerance stepped over the
 * us-scale release. benches/settle.py prints t_ready_up_ms (from the ramp's end) and t_ready_en_ms
-* (from en rising): out within 50 mV of 100 vin and the gain within 0.5 dB, for good.
+* (from en rising): in 50 ms windows, the tone's gain within 0.5 dB (as a vector) and the mean
+* within 50 mV of 100 times the input's, for good.
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
 .param vcm = {0.4*vdd}

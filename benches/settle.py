@@ -1,22 +1,43 @@
 #!/usr/bin/env python3
 """Time for the channel to be ready after an event: the post script of the ready and estep benches."""
+import cmath
 import math
 import os
 import sys
 
-GAIN_TOL = 10 ** (0.5 / 20) - 1
+import numpy as np
+
+GAIN_TOL_DB = 0.5
+# Phase tolerance: the rotation whose vector error |e^(j phi) - 1| = 2 sin(phi / 2) equals the
+# 0.5 dB amplitude error 10^(0.5/20) - 1, so 3.40 degrees.
+PHASE_TOL = 2 * math.asin((10 ** (GAIN_TOL_DB / 20) - 1) / 2)
+STEP = 1e-3
+MIN_WINDOWS = 5
+MIN_SAMPLES = 8
+# input tone under this share of the largest window's: no tone
+TONE_FLOOR = 0.1
+
+USAGE = ("usage: settle.py FILE --t0 SECONDS|@FILE [--vin-ref SECONDS|@FILE] [--until SECONDS]\n"
+         "                 [--gain 100] [--offset-mv 50] [--window 0.05] [--freq 20] [--name t_ready]")
 
 
 class RecordError(Exception):
     pass
 
 
+class UsageError(Exception):
+    pass
+
+
 def read_record(path):
+    """Rows of time, out - vref, vin; lines starting with '#' are comments."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such file")
     rows = []
     with open(path) as f:
         for n, line in enumerate(f, 1):
+            if line.lstrip().startswith("#"):
+                continue
             parts = line.split()
             if not parts:
                 continue
@@ -38,43 +59,108 @@ def read_record(path):
 
 
 def vin_at(rows, t):
-    """The tone at time t, interpolated linearly between samples."""
+    """The input at time t, interpolated linearly between samples."""
     if not rows[0][0] <= t <= rows[-1][0]:
         raise RecordError(f"vin-ref time {t:g} s is outside the record")
-    for a, b in zip(rows, rows[1:]):
-        if a[0] <= t <= b[0]:
-            w = 0.0 if b[0] == a[0] else (t - a[0]) / (b[0] - a[0])
-            return a[2] + w * (b[2] - a[2])
-    raise RecordError(f"vin-ref time {t:g} s not found")
+    return float(np.interp(t, [r[0] for r in rows], [r[2] for r in rows]))
 
 
-# The record holds time, out - vref and the tone alone (vin). After t0 the channel is ready
-# once out - vref stays, at every later sample, within
-#     |out - vref - G (vin - vin(T))| <= offset_mv + (10^(0.5/20) - 1) G |vin|_peak
-# where T is the release (vin_ref) or 0. The figure is the last time outside that band less t0,
-# and a record that ends outside the band gives none.
-def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.1, until=None, vin_ref=None):
-    """Seconds from t0 to the last sample outside the band; None if the record ends outside
-    it (the last `window` seconds before `until` must be inside)."""
+# In each window the output and the input are fitted by least squares as
+#     y = m + a sin(2 pi f t) + b cos(2 pi f t)
+# and the tone taken as the phasor a + j b. A window passes when, with G the gain,
+#     |20 log10 |z_out / (G z_in)|| <= 0.5 dB        amplitude
+#     |arg(z_out / (G z_in))| <= 3.40 degrees         phase (PHASE_TOL)
+#     |m_out - G m_in| <= offset_mv                    mean
+# A window whose input tone is under a tenth of the largest window's (before a tone starts)
+# passes on its mean and on |z_out - G z_in| <= (10^(0.5/20) - 1) G times the largest input
+# tone: the output follows what little tone there is within 0.5 dB of the full one. The figure is the start of the first window
+# of the final run of passing windows, less t0; a record without any tone gives none.
+class Window:
+    def __init__(self, start, out_mean, out_tone, in_mean, in_tone):
+        self.start = start
+        self.out_mean = out_mean
+        self.out_tone = out_tone
+        self.in_mean = in_mean
+        self.in_tone = in_tone
+
+    def gain_error_db(self, gain):
+        if self.in_tone == 0 or self.out_tone == 0:
+            return math.inf
+        return 20 * math.log10(abs(self.out_tone) / abs(gain * self.in_tone))
+
+    def phase_error(self, gain):
+        if self.in_tone == 0 or self.out_tone == 0:
+            return math.pi
+        return cmath.phase(self.out_tone / (gain * self.in_tone))
+
+    def mean_error(self, gain):
+        return self.out_mean - gain * self.in_mean
+
+    def passes(self, gain, offset_mv, tone_floor, tone_max):
+        if abs(self.mean_error(gain)) > offset_mv * 1e-3:
+            return False
+        if abs(self.in_tone) < tone_floor:
+            # little tone in: the output follows it within 0.5 dB of the record's full tone
+            error = abs(self.out_tone - gain * self.in_tone)
+            return error <= (10 ** (GAIN_TOL_DB / 20) - 1) * abs(gain) * tone_max
+        return (abs(self.gain_error_db(gain)) <= GAIN_TOL_DB
+                and abs(self.phase_error(gain)) <= PHASE_TOL)
+
+    def describe(self, gain):
+        return (f"window at {self.start:.4g} s: gain {self.gain_error_db(gain):+.2f} dB,"
+                f" phase {math.degrees(self.phase_error(gain)):+.1f} deg,"
+                f" mean {self.mean_error(gain) * 1e3:+.1f} mV off")
+
+
+def fit_windows(rows, t0, window=0.05, freq=20.0, until=None, vin_ref=None):
+    """The fitted windows after t0, their starts STEP apart."""
     if until is not None:
         rows = [r for r in rows if r[0] <= until]
-    if not rows or rows[-1][0] - t0 < 2 * window:
-        raise RecordError(f"the record ends under two windows after t0 = {t0:g} s")
-    peak = max(abs(r[2]) for r in rows if r[0] >= t0)
+    if not rows:
+        raise RecordError(f"the record holds nothing before until = {until:g} s")
+    data = np.array(rows, dtype=float)
+    t, out, vin = data[:, 0], data[:, 1], data[:, 2]
     if vin_ref is not None:
-        v0 = vin_at(rows, vin_ref)
-        rows = [(t, x, v - v0) for t, x, v in rows]
-    after = [r for r in rows if r[0] >= t0]
-    tol = offset_mv * 1e-3 + GAIN_TOL * gain * peak
-    last_out = None
-    for t, x, v in after:
-        if abs(x - gain * v) > tol:
-            last_out = t
-    if last_out is None:
-        return 0.0
-    if last_out > rows[-1][0] - window:
-        return None
-    return last_out - t0
+        vin = vin - vin_at(rows, vin_ref)
+    eps = 1e-6 * window
+    count = int(math.floor((t[-1] - window - t0 + eps) / STEP)) + 1 if t[-1] - window - t0 + eps >= 0 else 0
+    if count < MIN_WINDOWS:
+        raise RecordError(f"{max(count, 0)} windows of {window:g} s fit between t0 = {t0:g} s"
+                          f" and the record's end at {t[-1]:g} s, too few")
+    w = 2 * math.pi * freq
+    windows = []
+    for k in range(count):
+        start = t0 + k * STEP
+        lo = np.searchsorted(t, start - eps)
+        hi = np.searchsorted(t, start + window - eps)
+        if hi - lo < MIN_SAMPLES:
+            raise RecordError(f"the window at {start:g} s holds {hi - lo} samples, too few to fit a tone")
+        tw = t[lo:hi]
+        basis = np.column_stack([np.ones_like(tw), np.sin(w * tw), np.cos(w * tw)])
+        coef = np.linalg.lstsq(basis, np.column_stack([out[lo:hi], vin[lo:hi]]), rcond=None)[0]
+        windows.append(Window(start, coef[0, 0], complex(coef[1, 0], coef[2, 0]),
+                              coef[0, 1], complex(coef[1, 1], coef[2, 1])))
+    return windows
+
+
+def judge(rows, t0, gain=100.0, offset_mv=50.0, window=0.05, until=None, vin_ref=None, freq=20.0):
+    """The figure in seconds (None if the last window fails) and the last window."""
+    windows = fit_windows(rows, t0, window, freq, until, vin_ref)
+    tone_max = max(abs(x.in_tone) for x in windows)
+    if tone_max == 0:
+        raise RecordError("no input tone after t0: the gain cannot be judged")
+    passing = [x.passes(gain, offset_mv, TONE_FLOOR * tone_max, tone_max) for x in windows]
+    if not passing[-1]:
+        return None, windows[-1]
+    first = len(passing)
+    while first > 0 and passing[first - 1]:
+        first -= 1
+    return first * STEP, windows[-1]
+
+
+def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.05, until=None, vin_ref=None, freq=20.0):
+    """Seconds from t0 to the start of the final run of passing windows; None if the last fails."""
+    return judge(rows, t0, gain, offset_mv, window, until, vin_ref, freq)[0]
 
 
 def locate(path):
@@ -83,52 +169,82 @@ def locate(path):
     return path
 
 
-def read_t0(text):
+def read_t0(text, what="--t0"):
     """A number, or @FILE holding one."""
     if text.startswith("@"):
         path = locate(text[1:])
         if not os.path.isfile(path):
             raise RecordError(f"{path}: no such file")
         with open(path) as f:
-            text = f.read().strip()
+            content = f.read().strip()
+        try:
+            value = float(content)
+        except ValueError:
+            raise RecordError(f"{path}: not a number: {content!r}")
+        if not math.isfinite(value):
+            raise RecordError(f"{path}: not finite: {content!r}")
+        return value
+    return number(text, what)
+
+
+def number(text, what):
     try:
-        t0 = float(text)
+        value = float(text)
     except ValueError:
-        raise RecordError(f"t0 is not a number: {text!r}")
-    if not math.isfinite(t0):
-        raise RecordError(f"t0 is not finite: {text!r}")
-    return t0
+        raise UsageError(f"{what} is not a number: {text!r}")
+    if not math.isfinite(value):
+        raise UsageError(f"{what} is not finite: {text!r}")
+    return value
 
 
 def main(argv):
     args = list(argv[1:])
-    opts = {"--t0": None, "--until": None, "--vin-ref": None, "--name": "t_ready", "--gain": "100", "--offset-mv": "50", "--window": "0.1"}
+    opts = {"--t0": None, "--until": None, "--vin-ref": None, "--name": "t_ready", "--gain": "100",
+            "--offset-mv": "50", "--window": "0.05", "--freq": "20"}
     path = None
-    while args:
-        a = args.pop(0)
-        if a in opts:
-            if not args:
-                print(f"settle.py: {a} needs a value", file=sys.stderr)
-                return 2
-            opts[a] = args.pop(0)
-        else:
-            path = a
-    if path is None or opts["--t0"] is None:
-        print("settle.py: usage: settle.py FILE --t0 SECONDS [--name NAME]", file=sys.stderr)
+    try:
+        while args:
+            a = args.pop(0)
+            if a in ("-h", "--help"):
+                print(USAGE)
+                return 0
+            if a in opts:
+                if not args:
+                    raise UsageError(f"{a} needs a value")
+                opts[a] = args.pop(0)
+            elif a.startswith("-") and len(a) > 1:
+                raise UsageError(f"unknown option {a}")
+            elif path is None:
+                path = a
+            else:
+                raise UsageError(f"one record only, got {path} and {a}")
+        if path is None or opts["--t0"] is None:
+            raise UsageError("a record and --t0 are needed")
+        gain = number(opts["--gain"], "--gain")
+        offset_mv = number(opts["--offset-mv"], "--offset-mv")
+        window = number(opts["--window"], "--window")
+        freq = number(opts["--freq"], "--freq")
+        until = None if opts["--until"] is None else number(opts["--until"], "--until")
+        if gain == 0 or offset_mv < 0 or window <= 0 or freq <= 0:
+            raise UsageError("--gain must be non-zero, --offset-mv not negative, --window and --freq positive")
+    except UsageError as e:
+        print(f"settle.py: {e}\n{USAGE}", file=sys.stderr)
         return 2
     try:
         path = locate(path)
         t0 = read_t0(opts["--t0"])
+        vin_ref = None if opts["--vin-ref"] is None else read_t0(opts["--vin-ref"], "--vin-ref")
         rows = read_record(path)
-        t = ready_time(rows, t0, float(opts["--gain"]),
-                       float(opts["--offset-mv"]), float(opts["--window"]),
-                       None if opts["--until"] is None else float(opts["--until"]),
-                       None if opts["--vin-ref"] is None else read_t0(opts["--vin-ref"]))
+        t, last = judge(rows, t0, gain, offset_mv, window, until, vin_ref, freq)
+    except UsageError as e:
+        print(f"settle.py: {e}\n{USAGE}", file=sys.stderr)
+        return 2
     except RecordError as e:
         print(f"settle.py: {e}", file=sys.stderr)
         return 1
     if t is None:
-        print(f"settle.py: {path}: still outside the band at the end of the record", file=sys.stderr)
+        print(f"settle.py: {path}: not ready at the end of the record; last {last.describe(gain)}",
+              file=sys.stderr)
         return 1
     print(f"{opts['--name']}_ms = {t * 1e3:.6g}")
     return 0
