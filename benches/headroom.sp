@@ -21,6 +21,9 @@ Cadc out 0 1p
 Br_tail r_tail 0 V = v(xcore.xota.tail)
 Br_n1 r_n1 0 V = v(xcore.xota.n1)
 Br_nm r_nm 0 V = v(xcore.xota.nm)
+Br_s3 r_s3 0 V = v(xcore.xota.s3)
+Br_s4 r_s4 0 V = v(xcore.xota.s4)
+Br_s6 r_s6 0 V = v(xcore.xota.s6)
 Br_xp r_xp 0 V = v(xp)
 Br_xn r_xn 0 V = v(xn)
 Br_vbp r_vbp 0 V = v(vbp)
@@ -30,18 +33,18 @@ Br_vgr r_vgr 0 V = v(xcore.xota.vgr)
 Br_nx r_nx 0 V = v(xcore.xbias.nx)
 Br_bnr r_bnr 0 V = v(xcore.xbias.nr)
 * replicas
-Xr_ota_m1 r_n1 r_xp r_tail r_tail sky130_fd_pr__pfet_01v8_lvt w=2496 l=2 nf=128 ad=362 as=368 pd=2534 ps=2573
-Xr_ota_m2 r_nm r_xn r_tail r_tail sky130_fd_pr__pfet_01v8_lvt w=2496 l=2 nf=128 ad=362 as=368 pd=2534 ps=2573
-Xr_ota_m3 r_nm r_nm 0 0 sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=223.9 ps=268.7
-Xr_ota_m4 r_n1 r_nm 0 0 sky130_fd_pr__nfet_01v8 w=220 l=20 nf=10 ad=31.9 as=38.28 pd=223.9 ps=268.7
-Xr_ota_m5 r_tail r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-Xr_ota_m6 r_out r_n1 0 0 sky130_fd_pr__nfet_01v8 w=44 l=20 nf=2 ad=6.38 as=12.76 pd=44.77 ps=89.55
+Xr_ota_m1 r_n1 r_xp r_tail r_tail sky130_fd_pr__pfet_01v8_lvt w=1248 l=4 nf=64 ad=181 as=187 pd=1267 ps=1306
+Xr_ota_m2 r_nm r_xn r_tail r_tail sky130_fd_pr__pfet_01v8_lvt w=1248 l=4 nf=64 ad=181 as=187 pd=1267 ps=1306
+Xr_ota_m3 r_nm r_nm r_s3 0 sky130_fd_pr__nfet_01v8_lvt w=352 l=10 nf=8 ad=102.1 as=102.1 pd=708.6 ps=708.6
+Xr_ota_m4 r_n1 r_nm r_s4 0 sky130_fd_pr__nfet_01v8_lvt w=352 l=10 nf=8 ad=102.1 as=102.1 pd=708.6 ps=708.6
+Xr_ota_m5 r_tail r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=6 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
+Xr_ota_m6 r_out r_n1 r_s6 0 sky130_fd_pr__nfet_01v8_lvt w=88 l=10 nf=2 ad=25.52 as=25.52 pd=177.2 ps=177.2
 Xr_ota_m7 r_out r_vbp r_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xr_ota_m5r r_vgr r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xr_bias_m1 r_nx r_nx 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xr_bias_m2 r_vbp r_nx r_bnr 0 sky130_fd_pr__nfet_01v8 L=4 W=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
-Xr_bias_m3 r_vbp r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xr_bias_m4 r_nx r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xr_bias_m3 r_vbp r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr_bias_m4 r_nx r_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 op
@@ -51,17 +54,17 @@ echo "m_ota_m1_mv = $&m_ota_m1"
 let vds_ota_m2 = abs(v(xcore.xota.nm) - v(xcore.xota.tail))
 let m_ota_m2 = 1000*(vds_ota_m2 - abs(@m.xr_ota_m2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m2_mv = $&m_ota_m2"
-let vds_ota_m3 = abs(v(xcore.xota.nm) - 0)
-let m_ota_m3 = 1000*(vds_ota_m3 - abs(@m.xr_ota_m3.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_ota_m3 = abs(v(xcore.xota.nm) - v(xcore.xota.s3))
+let m_ota_m3 = 1000*(vds_ota_m3 - abs(@m.xr_ota_m3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "m_ota_m3_mv = $&m_ota_m3"
-let vds_ota_m4 = abs(v(xcore.xota.n1) - 0)
-let m_ota_m4 = 1000*(vds_ota_m4 - abs(@m.xr_ota_m4.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_ota_m4 = abs(v(xcore.xota.n1) - v(xcore.xota.s4))
+let m_ota_m4 = 1000*(vds_ota_m4 - abs(@m.xr_ota_m4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "m_ota_m4_mv = $&m_ota_m4"
 let vds_ota_m5 = abs(v(xcore.xota.tail) - v(vdd))
 let m_ota_m5 = 1000*(vds_ota_m5 - abs(@m.xr_ota_m5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m_ota_m5_mv = $&m_ota_m5"
-let vds_ota_m6 = abs(v(out) - 0)
-let m_ota_m6 = 1000*(vds_ota_m6 - abs(@m.xr_ota_m6.msky130_fd_pr__nfet_01v8[vdsat]))
+let vds_ota_m6 = abs(v(out) - v(xcore.xota.s6))
+let m_ota_m6 = 1000*(vds_ota_m6 - abs(@m.xr_ota_m6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "m_ota_m6_mv = $&m_ota_m6"
 let vds_ota_m7 = abs(v(out) - v(xcore.xota.s7))
 let m_ota_m7 = 1000*(vds_ota_m7 - abs(@m.xr_ota_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

@@ -1,23 +1,23 @@
 bias_op: sbp_bias operating point at the corner, expected current, headroom, start-up and off current
-* The bias runs with its load on vbp: 25 pfet_01v8_lvt W=2 L=6 units (the OTA's tail, second-stage
-* load and Rz replica are 23; two more for margin) and 24 W=1 L=20 gates (one bench device, drain =
-* source, capacitance only), on their own supply so that the cell's current is read alone. A probe of 2 units (the size of the vbp diode M3), whose drain a bench VCVS holds at vbp,
+* The bias runs with its load on vbp: 21 pfet_01v8_lvt W=2 L=6 units (the OTA's tail, second-stage
+* load and Rz replica are 19; two more for margin) and 24 W=1 L=20 gates (one bench device, drain =
+* source, capacitance only), on their own supply so that the cell's current is read alone. A probe of 1 unit (the size of the vbp diode M3), whose drain a bench VCVS holds at vbp,
 * copies the branch current with no channel-length error: i_bias_ua.
 * Expected: I = n phiT ln(K) / Rs, K = 8, Rs computed from the kit's own parameters at the corner
 * (sheet resistance sw_sky130_fd_pr__res_high_po_rs, head factor sw_poly_head_res, poly CD, the body
-* temperature coefficients; the geometry is the cell's: 4 segments w=0.69 l=74) and the temperature.
+* temperature coefficients; the geometry is the cell's: 8 segments w=0.69 l=74) and the temperature.
 * n = 1.33 is fixed: the bench prints n_eff = I Rs / (phiT ln K) at each corner to justify it.
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Ven en 0 {vdd}
 Xb vbp en vdd 0 sbp_bias
-* load: 25 units (one nf=25 device: the bench needs their capacitance and current, not their mismatch)
-XL ld vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+* load: 21 units (one nf=21 device: the bench needs their capacitance and current, not their mismatch)
+XL ld vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=42 nf=21 ad=6.38 as=6.38 pd=50.4 ps=50.4
 Vld ld 0 {0.4*vdd}
 XLs vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
-* probe: 2 units, drain held at v(vbp)
-XP pp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* probe: 1 unit, drain held at v(vbp)
+XP pp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ep pp 0 vbp 0 1
 
 * expected branch current, in amperes as a voltage (temper is the corner's temperature)
@@ -25,7 +25,7 @@ Ep pp 0 vbp 0 1
 .param weff_rs = {0.69 - 0.001 + sw_polycd*2e6 + 2*sw_polycd}
 .param rhead_rs = {345.8312*sw_poly_head_res/(weff_rs + 0.1558)}
 .param rbody_rs = {sw_sky130_fd_pr__res_high_po_rs*(74 + 0.247)/weff_rs}
-Brs rs 0 V = {4*rhead_rs} + {4*rbody_rs}*(1 + {tc1sky130_fd_pr__res_generic_pobody}*(temper - 30) + {tc2sky130_fd_pr__res_generic_pobody}*(temper - 30)*(temper - 30))
+Brs rs 0 V = {8*rhead_rs} + {8*rbody_rs}*(1 + {tc1sky130_fd_pr__res_generic_pobody}*(temper - 30) + {tc2sky130_fd_pr__res_generic_pobody}*(temper - 30)*(temper - 30))
 Bpt phit 0 V = 8.617333e-5*(temper + 273.15)
 Bie iexp 0 V = {nfix}*v(phit)*ln(8)/v(rs)
 

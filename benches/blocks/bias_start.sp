@@ -1,6 +1,6 @@
 bias_start: sbp_bias start-up in three cases, to 90% of the absolute expected current
-* Three copies of sbp_bias, each with its load on vbp (25 pfet_01v8_lvt W=2 L=6 units for the OTA, the
-* gates of sbp_settle's stacks: 24 W=1 L=20 as one device with drain = source) and a 2-unit probe whose drain a bench VCVS holds at vbp (it copies the branch current):
+* Three copies of sbp_bias, each with its load on vbp (21 pfet_01v8_lvt W=2 L=6 units for the OTA, the
+* gates of sbp_settle's stacks: 24 W=1 L=20 as one device with drain = source) and a 1-unit probe whose drain a bench VCVS holds at vbp (it copies the branch current):
 *   a: supply and en ramp together from 0 in 10 us (en tied to the supply);
 *   b: the same in 10 ms;
 *   c: supply on from t = 0 with en low (the disabled operating point), en rises at 100 us in 100 ns.
@@ -13,27 +13,27 @@ bias_start: sbp_bias start-up in three cases, to 90% of the absolute expected cu
 * a: 10 us ramp
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Xa vbpa vdda vdda 0 sbp_bias
-XLa lda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XLa lda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=42 nf=21 ad=6.38 as=6.38 pd=50.4 ps=50.4
 XSa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 Blda lda 0 V = 0.4*v(vdda)
-XPa ppa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XPa ppa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Epa ppa 0 vbpa 0 1
 * b: 10 ms ramp
 Vddb vddb 0 pwl(0 0 10m {vdd})
 Xb vbpb vddb vddb 0 sbp_bias
-XLb ldb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XLb ldb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=42 nf=21 ad=6.38 as=6.38 pd=50.4 ps=50.4
 XSb vddb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 Bldb ldb 0 V = 0.4*v(vddb)
-XPb ppb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XPb ppb vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Epb ppb 0 vbpb 0 1
 * c: en rising with the supply on
 Vddc vddc 0 {vdd}
 Venc enc 0 pwl(0 0 100u 0 100.1u {vdd})
 Xc vbpc enc vddc 0 sbp_bias
-XLc ldc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XLc ldc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=42 nf=21 ad=6.38 as=6.38 pd=50.4 ps=50.4
 XSc vddc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 Vldc ldc 0 {0.4*vdd}
-XPc ppc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XPc ppc vbpc vddc vddc sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Epc ppc 0 vbpc 0 1
 
 * expected branch current (A, as a voltage), as in bias_op
@@ -41,7 +41,7 @@ Epc ppc 0 vbpc 0 1
 .param weff_rs = {0.69 - 0.001 + sw_polycd*2e6 + 2*sw_polycd}
 .param rhead_rs = {345.8312*sw_poly_head_res/(weff_rs + 0.1558)}
 .param rbody_rs = {sw_sky130_fd_pr__res_high_po_rs*(74 + 0.247)/weff_rs}
-Brs rs 0 V = {4*rhead_rs} + {4*rbody_rs}*(1 + {tc1sky130_fd_pr__res_generic_pobody}*(temper - 30) + {tc2sky130_fd_pr__res_generic_pobody}*(temper - 30)*(temper - 30))
+Brs rs 0 V = {8*rhead_rs} + {8*rbody_rs}*(1 + {tc1sky130_fd_pr__res_generic_pobody}*(temper - 30) + {tc2sky130_fd_pr__res_generic_pobody}*(temper - 30)*(temper - 30))
 Bie iexp 0 V = {nfix}*8.617333e-5*(temper + 273.15)*ln(8)/v(rs)
 
 .control
