@@ -107,14 +107,20 @@ namespace eval sbp_bias {
         # vss and vbp ports from row b
         track -0.155 -3.0 -1.5
         track 1.145 -3.0 5.2
-        ring p -1.5 -3.4 91.3 13.9
+        # Rs pitch; the ring closes above its eighth segment
+        set pr 1.17
+        set yt [expr {8.845 + 7 * $pr + 1.545}]
+        ring p -1.5 -3.4 91.3 $yt
 
-        # Rs: four segments in series, nr r1 r2 r3 vss
-        dev rs sky130_fd_pr__res_high_po_0p69 44.9 10.6 90 w 0.69 l 74 nx 4 guard 0
-        r m1 6.3 8.55 7.5 10.31
-        r m1 6.3 10.89 7.5 12.65
-        r m1 82.3 9.72 83.5 11.48
-        r m1 83.0 12.2 91.3 12.51
+        # Rs: eight segments in series, nr r1 ... r7 vss, heads joined left and right in turn
+        dev rs sky130_fd_pr__res_high_po_0p69 44.9 [expr {8.845 + 3.5 * $pr}] 90 w 0.69 l 74 nx 8 guard 0
+        for {set k 0} {$k < 7} {incr k} {
+            set y [expr {8.845 + $k * $pr}]
+            set x [expr {$k % 2 ? 82.3 : 6.3}]
+            r m1 $x [expr {$y - 0.295}] [expr {$x + 1.2}] [expr {$y + $pr + 0.295}]
+        }
+        set y [expr {8.845 + 7 * $pr}]
+        r m1 83.0 [expr {$y - 0.155}] 91.3 [expr {$y + 0.155}]
         via 1 82.9 8.845
         r m2 82.77 6.455 83.03 8.845
         # columns: nr joins the rows, vbp and nx rise to the pfet row
@@ -122,12 +128,12 @@ namespace eval sbp_bias {
         via 1 83.3 2.5
         r m2 83.17 2.3 84.14 2.7
         via 2 84.0 2.5
-        r m3 82.8 1.0 83.2 17.75
-        r m3 83.8 2.35 84.2 18.35
+        r m3 82.8 1.0 83.2 [expr {$yt + 3.85}]
+        r m3 83.8 2.35 84.2 [expr {$yt + 4.45}]
 
         # pfet row: Mi1/Mpu | Me | Mst | Ms | M3/M4; nfets Mi2 | Mpd/Mr
         set x0 25.0
-        set y0 19.0
+        set y0 [expr {$yt + 5.1}]
         set pf sky130_fd_pr__pfet_01v8
         set pl sky130_fd_pr__pfet_01v8_lvt
         set sm {w 0.42 guard 0 topc 1 botc 0}
@@ -135,12 +141,12 @@ namespace eval sbp_bias {
         dev pe $pf [expr {$x0 + 2.975}] $y0 0 l 0.5 nf 1 {*}$sm
         dev pc $pl [expr {$x0 + 6.515}] $y0 0 l 4 nf 1 {*}$sm
         dev pb $pl [expr {$x0 + 19.805}] $y0 0 l 20 nf 1 {*}$sm
-        dev pa $pl [expr {$x0 + 43.53}] $y0 0 w 2 l 6 nf 4 guard 0 topc 1 botc 0
+        dev pa $pl [expr {$x0 + 43.53}] $y0 0 w 2 l 6 nf 2 guard 0 topc 1 botc 0
         dev ni $nf [expr {$x0 + 61.695}] $y0 0 l 0.5 nf 1 {*}$sm
         dev nq $nf [expr {$x0 + 63.88}] $y0 0 l 0.5 nf 2 {*}$sm
         ring n [expr {$x0 - 1.3}] [expr {$y0 - 3.4}] [expr {$x0 + 58.3}] [expr {$y0 + 2.4}]
         ring p [expr {$x0 + 60.0}] [expr {$y0 - 3.4}] [expr {$x0 + 66.0}] [expr {$y0 + 2.4}]
-        r m1 [expr {$x0 + 62.85}] 13.9 [expr {$x0 + 63.15}] [expr {$y0 - 3.4}]
+        r m1 [expr {$x0 + 62.85}] $yt [expr {$x0 + 63.15}] [expr {$y0 - 3.4}]
 
         # tracks under the row: nx, vbp, sa, enb; en above it
         set tnx [expr {$y0 - 0.8}]
@@ -157,7 +163,7 @@ namespace eval sbp_bias {
         via 2 84.0 $tnx
 
         # sources to the rings: vdd (Mi1/Mpu, Me, Ms, M3/M4), vss (Mi2, Mpd/Mr)
-        foreach dx {0.79 2.58 29.95 30.95 43.53 56.11 61.3 63.88} {
+        foreach dx {0.79 2.58 29.95 43.53 61.3 63.88} {
             col [expr {$x0 + $dx}] [expr {$y0 - 3.4}] [expr {$y0 - 0.3}]
         }
         # drains down to their tracks
@@ -188,15 +194,15 @@ namespace eval sbp_bias {
         via 1 [expr {$x0 + 57.0}] $tvbp
 
         # Cs: bottom plate to vss, top plate to sa
-        dev cs sky130_fd_pr__cap_mim_m3_1 6.5 20.0 180 w 10 l 10
+        dev cs sky130_fd_pr__cap_mim_m3_1 6.5 [expr {$yt + 6.1}] 180 w 10 l 10
         r m4 11.5 [expr {$tsa - 0.25}] 14.25 [expr {$tsa + 0.25}]
         via 3 14.0 $tsa
         r m3 13.79 [expr {$tsa - 0.16}] 14.89 [expr {$tsa + 0.16}]
         via 2 14.7 $tsa
-        r m3 1.8 13.75 2.2 14.9
-        via 2 2.0 13.9
-        r m2 1.86 13.71 2.93 14.09
-        via 1 2.8 13.9
+        r m3 1.8 [expr {$yt - 0.15}] 2.2 [expr {$yt + 1.0}]
+        via 2 2.0 $yt
+        r m2 1.86 [expr {$yt - 0.19}] 2.93 [expr {$yt + 0.19}]
+        via 1 2.8 $yt
 
         # vdd from the nwell ring
         via 1 [expr {$x0 - 1.3}] [expr {$y0 + 0.9}]

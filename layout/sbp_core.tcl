@@ -10,9 +10,9 @@ proc rect {layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; paint $layer}
 proc via {kind x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; ::sky130::${kind}_draw}
 proc pin {name layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; label $name c $layer; port make}
 
-# floorplan: OTA at the origin (409.4 x 141.5 um); bias mirrored, its port edge at xb, bottom at yb
+# floorplan: OTA at the origin (511.93 x 136.2 um); bias mirrored, its port edge at xb, bottom at yb
 variable xb -12.0
-variable yb 100.0
+variable yb 77.5
 
 proc build {} {
     variable xb; variable yb
@@ -25,22 +25,22 @@ proc build {} {
 
     # bias ports (m2 squares at x xb-0.4..xb), y from the bias cell
     set pvbp [expr {$yb + 4.755}]
-    set pen  [expr {$yb + 24.51}]
-    set pvdd [expr {$yb + 23.51}]
+    set pen  [expr {$yb + 29.19}]
+    set pvdd [expr {$yb + 28.19}]
     set pvss [expr {$yb + 3.455}]
 
-    # vbp: m3 column at x -5 up to the OTA's vbp pin (m2, y 137.205..137.9 at x 0)
+    # vbp: m3 column at x -5 up to the OTA's vbp pin (m2, y 114.705..115.4 at x 0)
     rect m2 $xb-0.4 $pvbp-0.2 -4.5 $pvbp+0.2
     via via2 -5.5 $pvbp-0.4 -4.5 $pvbp+0.4
-    rect m3 -5.5 $pvbp-0.4 -4.5 137.9
-    via via2 -5.5 137.205 -4.5 137.9
-    rect m2 -5.5 137.205 0.5 137.9
+    rect m3 -5.5 $pvbp-0.4 -4.5 115.4
+    via via2 -5.5 114.705 -4.5 115.4
+    rect m2 -5.5 114.705 0.5 115.4
 
-    # vdd: m3 column at x -7.5 to the top, then east onto the OTA's vdd pin (m3, x 2..3, top edge)
+    # vdd: m3 column at x -7.5, then east at y 118..119 onto the OTA's vdd pin (m3, x 2..3)
     rect m2 $xb-0.4 $pvdd-0.2 -7.0 $pvdd+0.2
     via via2 -8.0 $pvdd-0.4 -7.0 $pvdd+0.4
-    rect m3 -8.0 $pvdd-0.4 -7.0 141.5
-    rect m3 -8.0 140.5 3.0 141.5
+    rect m3 -8.0 $pvdd-0.4 -7.0 119.0
+    rect m3 -8.0 118.0 3.0 119.0
 
     # vss: m3 column at x -9.5 down below the OTA, then east and up onto its vss pin (x 2..3)
     rect m2 $xb-0.4 $pvss-0.2 -9.0 $pvss+0.2
@@ -52,25 +52,25 @@ proc build {} {
     # en: m3 column at x -11 up to the core's top edge
     rect m2 $xb-0.4 $pen-0.2 -10.5 $pen+0.2
     via via2 -11.5 $pen-0.4 -10.5 $pen+0.4
-    rect m3 -11.5 $pen-0.4 -10.5 145.0
+    rect m3 -11.5 $pen-0.4 -10.5 136.2
 
     # inputs from the west edge: inp on m4 onto the OTA's inp bus (m3, x 0..1), inn on m2
-    rect m4 -107.0 87.0 1.0 88.0
-    via via3 0.0 87.0 1.0 88.0
-    rect m2 -107.0 76.2 0.5 77.045
+    rect m4 -107.0 64.5 1.0 65.5
+    via via3 0.0 64.5 1.0 65.5
+    rect m2 -107.0 53.7 0.5 54.545
 
     # run: the OTA's en pin (m3, x 321.5..322.5, bottom edge) down to the core's bottom edge
     rect m3 321.5 -4.0 322.5 1.0
 
     # ports
-    pin inp metal4 -107.0 87.0 -106.0 88.0
-    pin inn metal2 -107.0 76.2 -106.0 77.045
-    rect m3 408.43 87.0 409.43 88.0
-    pin out metal3 408.43 87.0 409.43 88.0
-    pin vbp metal3 -5.5 130.0 -4.5 131.0
-    pin en metal3 -11.5 144.0 -10.5 145.0
+    pin inp metal4 -107.0 64.5 -106.0 65.5
+    pin inn metal2 -107.0 53.7 -106.0 54.545
+    rect m3 510.93 64.5 511.93 65.5
+    pin out metal3 510.93 64.5 511.93 65.5
+    pin vbp metal3 -5.5 82.5 -4.5 83.5
+    pin en metal3 -11.5 135.2 -10.5 136.2
     pin run metal3 321.5 -4.0 322.5 -3.0
-    pin vdd metal3 -8.0 140.5 -7.0 141.5
+    pin vdd metal3 -8.0 118.0 -7.0 119.0
     pin vss metal3 -10.0 -4.0 -9.0 -3.0
 
 }
