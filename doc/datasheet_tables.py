@@ -15,7 +15,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import noise_budget  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
+
+
+def header(first, align="---:"):
+    """A table's first two lines, one column a corner."""
+    return [f"| {first} | " + " | ".join(CORNERS) + " |", "|---|" + f"{align}|" * len(CORNERS)]
+
+
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
@@ -71,8 +78,8 @@ def noise_table(run, psrr, vref):
     for c in CORNERS:
         rejection = figures(psrr[c], ["ref_in_pct"])["ref_in_pct"] / 100
         ref[c] = figures(vref[c], ["vn_4ktr_uvrms"])["vn_4ktr_uvrms"] * rejection
-    out = ["| Source | tt uVrms | tt % | ss_cold uVrms | ss_cold % | ff_hot uVrms | ff_hot % |",
-           "|---|---:|---:|---:|---:|---:|---:|"]
+    out = ["| Source | " + " | ".join(f"{c} uVrms | {c} %" for c in CORNERS) + " |",
+           "|---|" + "---:|---:|" * len(CORNERS)]
     total = {c: math.sqrt(budgets[c]["total"] ** 2 + ref[c] ** 2) for c in CORNERS}
     groups = [g for g in noise_budget.GROUPS if any(budgets[c]["power"][g] > 0 for c in CORNERS)]
     for g in groups + ["reference, 4kTR through the channel"]:
@@ -102,7 +109,7 @@ def gain_table(run):
         ("finite loop gain -20 log10(1 + 1/(A0 beta)), dB", lambda f: f["loop_db"]),
         ("sum of the two terms, dB", lambda f: f["gain_param_db"]),
     ]
-    out = ["| Term | tt | ss_cold | ff_hot |", "|---|---:|---:|---:|"]
+    out = header("Term")
     out.append("| A0, dB (core_ol) | " + " | ".join(f"{m[c]['param_a0_db']:.2f}" for c in CORNERS) + " |")
     out.append("| beta | " + " | ".join(f"{m[c]['beta']:.6f}" for c in CORNERS) + " |")
     for label, value in lines:
@@ -119,10 +126,16 @@ def psrr_table(psrr):
             ("vref per volt on vdd, dB", "a_vref_db"), ("differential gain at 20 Hz, dB", "gain_db"),
             ("PSRR of out - vref, input-referred, dB", "psrr_in_db"),
             ("PSRR of out alone, input-referred, dB", "psrr_out_in_db")]
-    out = ["| At 100 Hz | tt | ss_cold | ff_hot |", "|---|---:|---:|---:|"]
+    out = header("At 100 Hz")
     for label, key in rows:
         out.append(f"| {label} | " + " | ".join(f"{f[c][key]:.1f}" for c in CORNERS) + " |")
     return "\n".join(out)
+
+
+def unsigned_zero(value, spec):
+    """value in the format spec, a value that rounds to zero without its sign (no -0)."""
+    rounded = float(format(value, spec))
+    return format(abs(rounded) if rounded == 0 else value, spec)
 
 
 def model_table(run, long_noise, linearity):
@@ -145,10 +158,11 @@ def model_table(run, long_noise, linearity):
         names += list(key) if isinstance(key, tuple) else [key]
     f = {c: figures(run / "spec/model" / c / "command.log", names) for c in CORNERS}
     lf = {c: figures(long_noise[c], ["vn_record_uvrms", "seconds"]) for c in CORNERS}
-    out = ["| Parameter or figure | tt | ss_cold | ff_hot |", "|---|---:|---:|---:|"]
+    out = header("Parameter or figure")
     for label, key, spec in params + results:
         keys = key if isinstance(key, tuple) else (key,)
-        out.append(f"| {label} | " + " | ".join(", ".join(format(f[c][k], spec) for k in keys) for c in CORNERS) + " |")
+        out.append(f"| {label} | " + " | ".join(", ".join(unsigned_zero(f[c][k], spec) for k in keys)
+                                                for c in CORNERS) + " |")
     out.append("| noise of a 20 s record (`make model-noise`), uVrms | "
                + " | ".join(f"{lf[c]['vn_record_uvrms']:.3f}" for c in CORNERS) + " |")
     lin = {c: figures(linearity[c], ["vin_thd1_mvpp", "thd_5mvpp_pct"]) for c in CORNERS}
@@ -199,7 +213,7 @@ def block_log(sim, bench, corner, at=""):
 
 
 def block_table(sim):
-    out = ["| Run and figure | tt | ss_cold | ff_hot |", "|---|---:|---:|---:|"]
+    out = header("Run and figure")
     for label, bench, key, spec, *more in BLOCK_ROWS:
         k = more[0] if more else 1.0
         at = more[1] if len(more) > 1 else ""
@@ -223,41 +237,61 @@ def ms(value):
     return f"{value:.4g}"
 
 
+def ready_figures(path):
+    """t_ready_up_ms and t_ready_en_ms of a ready run's post.log; None for a copy not ready."""
+    text = path.read_text() if path.is_file() else ""
+    out = {}
+    for name, record in (("t_ready_up_ms", "ready_up.txt"), ("t_ready_en_ms", "ready_en.txt")):
+        out[name] = None if f"{record}: not ready" in text else figures(path, [name])[name]
+    return out
+
+
+def ready_ms(value):
+    return "none in 0.45 s" if value is None else ms(value)
+
+
 def records_table(sim):
     """ready and estep: the recorded long runs on the schematic core."""
-    out = ["| Run and figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
-    ramps = {c: [figures(run_logs(sim / f"ready.{c}.{r}", "post.log"), ["t_ready_up_ms", "t_ready_en_ms"])
-                 for r in ("10u", "10m", "50m")] for c in CORNERS}
+    out = header("Run and figure", "---")
+    ramps = {c: [ready_figures(run_logs(sim / f"ready.{c}.{r}", "post.log")) for r in ("10u", "10m", "50m")]
+             for c in CORNERS}
     out.append("| ready: after a 10 us / 10 ms / 50 ms supply ramp, ms | "
-               + " | ".join(" / ".join(ms(f["t_ready_up_ms"]) for f in ramps[c]) for c in CORNERS) + " |")
+               + " | ".join(" / ".join(ready_ms(f["t_ready_up_ms"]) for f in ramps[c]) for c in CORNERS) + " |")
     out.append("| ready: after en rises, ms | "
-               + " | ".join(" / ".join(ms(f["t_ready_en_ms"]) for f in ramps[c]) for c in CORNERS) + " |")
+               + " | ".join(" / ".join(ready_ms(f["t_ready_en_ms"]) for f in ramps[c]) for c in CORNERS) + " |")
     samples = sorted((sim / "ready.tt_mismatch").glob("spec/ready/*/post.log"))
     if len(samples) != 5:
         raise TableError(f"{sim / 'ready.tt_mismatch'}: {len(samples)} samples, not 5")
-    worst = [max(f.values()) for f in (figures(x, ["t_ready_up_ms", "t_ready_en_ms"]) for x in samples)]
-    out.append(f"| ready: worst of both over 5 mismatch samples, 10 us ramp, ms | {ms(min(worst))} to "
-               f"{ms(max(worst))} | - | - |")
+    worst = [list(ready_figures(x).values()) for x in samples]
+    done = [max(w) for w in worst if None not in w]
+    missed = len(worst) - len(done)
+    text = f"{ms(min(done))} to {ms(max(done))}" if done else "-"
+    if missed:
+        text += f"; {missed} of 5 not ready in 0.45 s"
+    out.append(f"| ready: worst of both over 5 mismatch samples, 10 us ramp, ms | {text} |"
+               + " - |" * (len(CORNERS) - 1))
     steps = ["stepp=0.3", "stepp=-0.3", "stepn=0.3", "stepn=-0.3"]
 
     def recovery(folder):
         post = run_logs(folder, "post.log")
-        if "still outside the band at the end of the record" in post.read_text():
+        if "not ready at the end of the record" in post.read_text():
             return "none in 30 s"
         return ms(figures(post, ["t_rec_ms"])["t_rec_ms"])
 
-    thd = {c: figures(run_logs(sim / f"thd.{c}", "post.log"), ["thd_pct"])["thd_pct"] for c in ("tt", "ff_hot")}
+    thd = {c: figures(run_logs(sim / f"thd.{c}", "post.log"), ["thd_pct"])["thd_pct"] for c in ("tt", "ff_hot", "fs_hot")}
     with open(sim / "skybiopot/spec/values.csv") as f:
         row = [float(r["value"]) for r in csv.DictReader(f) if r["row"] == "thd"]
     if not row:
         raise TableError("values.csv: no thd row")
     out.append(f"| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | {thd['tt']:.3f} "
-               f"| {min(row):.3f} to {max(row):.3f} (the thd row, 20 samples) | {thd['ff_hot']:.3f} |")
+               f"| {min(row):.3f} to {max(row):.3f} (the thd row, 20 samples) | {thd['ff_hot']:.3f} "
+               f"| {thd['fs_hot']:.3f} |")
     label = "estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms"
     out.append(f"| {label} | " + " | ".join(" / ".join(recovery(sim / f"estep.{c}.{st}") for st in steps)
                                            for c in CORNERS) + " |")
     out.append("| estep: the same at 1.35 V, ms | - | - | "
-               + " / ".join(recovery(sim / f"estep.ff_hot:vdd=1.35.{st}") for st in steps) + " |")
+               + " / ".join(recovery(sim / f"estep.ff_hot:vdd=1.35.{st}") for st in steps)
+               + " | (fs_hot is at 1.35 V) |")
     return "\n".join(out)
 
 
@@ -279,7 +313,8 @@ def crossings_table(sim):
               "+ / - | vref / vdd | t_hold at 1.35 / 1.8 V, ms |", "|---|---:|---:|---|---:|---|"]
     for corner in corners:
         c = corner["name"]
-        where = f"{c} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, res {corner['res']}, cap {corner['cap']})"
+        passives = f", res {corner['res']}, cap {corner['cap']}" if "res" in corner else ""
+        where = f"{c} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C{passives})"
         ac = one("ac", c, ["gain_db", "f_hp_hz", "f_lp_hz"])
         hold = [at("settle_hold", c, f"_vdd_{v}", ["vout_rel_mv", "t_hold_ms"]) for v in ("1.35", "1.8")]
         ready = one("ready", c, ["t_ready_up_ms", "t_ready_en_ms"], "post.log")

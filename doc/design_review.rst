@@ -27,8 +27,8 @@ rows run ``signoff run``).
    * - 2
      - A short mirror load (L 4 um, IC 3 to 10) gives about 9 uVrms of flicker noise alone.
      - serious
-     - The mirror is nfet_01v8 with L = 20 um at IC 1.0, and the sizing program uses the noia and ef of
-       each device.
+     - The mirror has L = 20 um at low IC, now nfet_01v8_lvt with source degeneration (finding 18),
+       and the sizing program uses the noia and ef of each device.
      - Row noise at every corner, with the spot densities of the noise bench and its per-device file
        ``noise_contrib.txt``.
    * - 3
@@ -139,6 +139,56 @@ rows run ``signoff run``).
        release adds no common-mode or gate-drain kick.
      - Rows hold_release (1.35 and 1.8 V, every corner) and hold_release_mismatch (20 samples, every
        corner, 1.35 V).
+   * - 14
+     - At the kit's fs corner at 1.35 V and 70 C the lvt pair's \|Vgs\| is least and the nfet_01v8
+       mirror's Vgs most, so the pair's drains sat 19 mV from triode (headroom bench, extracted core).
+       The gain read 38.94 dB (ac) and 38.84 dB (tran), and CMRR 37.7 dB in the worst of 20 samples.
+     - serious
+     - fs_hot (fs, 1.35 V, 70 C, res and cap low) is a corner of the lock and of sbp_core.toml. The
+       mirror, M6 and M6r are nfet_01v8_lvt (about 110 mV less Vgs) at W/L 35, and the pair is W 1248
+       L 4 (50 mV more \|Vgs1\| at the same area). The sizing program holds the pair's margin at fs_hot
+       and at ff, 1.35 V (doc/design_notes.md, notes 54 to 57).
+     - Every locked row at fs_hot (cmrr's 20 samples too), row headroom at every corner, and ``make
+       crossings`` at fs and sf, 1.35 V, 0 and 70 C.
+   * - 15
+     - A restore detector enabled by en and sensing n1 sees the hold's own clamp (n1 at vss through
+       the hold), which is also what a high-side overload looks like, and restarts the hold for ever.
+     - serious
+     - Not built yet: it belongs to the fast-restore mode. The measure the mode will be judged by
+       (finding 17) is mended.
+     - None yet (the fast-restore mode is listed in signoff/pending as estep_recovery).
+   * - 16
+     - At 1.35 V a downward R wave above about 3.2 mV clips the output for about 30 ms with the loop
+       open, so a detector on the output level or on n1 restores on every beat. A 100 Hz tone cannot
+       show it.
+     - serious
+     - Not built yet: it belongs to the fast-restore mode, which must sense the input error.
+     - None yet.
+   * - 17
+     - The recovery measure of estep (a 250 mV band around a 2 mVpp tone) passed a channel held at
+       vref, and the steps that were run left out +300 mV on elec+.
+     - serious
+     - ``benches/settle.py`` fits the 20 Hz tone and the mean in sliding 50 ms windows and asks the
+       gain within 0.5 dB as a vector and the mean within the bound (100 mV for estep, 50 mV for
+       ready). ``make estep`` runs all four +-300 mV steps at every corner and at ff, 1.35 V.
+     - tests/test_settle.py (with the held record ``tests/cases/estep_held_at_vref.txt``, which must
+       fail), ``make estep`` and ``make ready``.
+   * - 18
+     - A fourfold cut of the mirror's noise power by degeneration needs gm R >= 1.5, a 69 to 79 mV
+       drop against 14.5 mV of slack at ff, 1.35 V; a strong-inversion mirror raises Vgs3 by 0.2 V.
+     - serious
+     - The mirror bought its room first (lvt, low IC), shown on the headroom bench before any noise
+       work. Then 28 kohm of res_high_po (gm3 R 1.45 at tt, 56 mV) under M3 and M4: the mirror and
+       its resistors give 0.91 uVrms against 2.01 before (4.8 times less power at tt, 4.5 at
+       ss_cold), the pair keeps 160 mV at fs_hot, and NEF is 3.77 (nef row, extracted core).
+     - Rows headroom, noise and nef (stretch); the sizing program's headroom and noise constraints.
+   * - 19
+     - Four channels on one bias: en low on one channel pulls the shared vbp to vdd; a PGA with this
+       pseudo-resistor adds a 0.32 Hz pole; at gain 8 the release offset clips the PGA; a restore
+       pulls the shared vref.
+     - serious
+     - Not built yet: it belongs to the four-channel version and the PGA.
+     - None yet.
 
 Interface and budget choices
 ----------------------------
@@ -167,8 +217,9 @@ Interface and budget choices
        the release at ff_hot set off a relaxation oscillation through PR- (doc/design_notes.md, note
        23).
      - ``make ready`` at ff_hot
-   * - The OTA runs 5 uA in the tail and 0.5 uA in the second stage, against a first budget of 4 and 2
-       uA. The pair has W L = 4992 um2.
-     - These currents are the optimum of the geometric program at the first cut, under the noise split
-       of the first budget, where mirror flicker binds. The release offset sets the pair area.
-     - ``make sizing`` and rows noise, pm, power and hold_release_mismatch.
+   * - The OTA runs 4 uA in the tail and 0.5 uA in the second stage, and the bias loop 0.25 uA a
+       branch (7.8 uW in all at tt). The pair has W L = 4992 um2.
+     - The first cut ran 5 uA in the tail and 0.5 uA a bias branch, where mirror flicker bound the
+       noise. With the degenerated lvt mirror the pair dominates, and the current is split for NEF
+       under power <= 8 uW (doc/design_notes.md, note 59). The release offset sets the pair area.
+     - ``make sizing`` and rows noise, nef, pm, power and hold_release_mismatch.

@@ -12,7 +12,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/skybiopot/spec/noise"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 TOLERANCE = 0.005
 
 # table rows, in order
@@ -180,6 +180,9 @@ def locate(device, cells):
 def ota_role(name, nodes, target, prefix=""):
     """Role of an OTA device from its nets in the OTA's own names."""
     if name[0] != "m" and "fet" not in target:
+        # the mirror's degeneration resistors
+        if {n.removeprefix(prefix) for n in nodes} & {"s3", "s4"}:
+            return "load mirror"
         return "second stage"
     drain, gate, source = (n.removeprefix(prefix) for n in nodes[:3])
     if gate in ("inp", "inn"):

@@ -15,8 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 
-CORNERS = [("tt", "tt: 1.5 V, 27 C"), ("ss_cold", "ss_cold: 1.35 V, 0 C"), ("ff_hot", "ff_hot: 1.8 V, 70 C")]
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+CORNERS = [("tt", "tt: 1.5 V, 27 C"), ("ss_cold", "ss_cold: 1.35 V, 0 C"), ("ff_hot", "ff_hot: 1.8 V, 70 C"),
+           ("fs_hot", "fs_hot: 1.35 V, 70 C")]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_hot": "tab:orange"}
 STEP_TIME = 3.0          # s, tb_record's T_STEP
 STEP_SIZE = 0.3          # V, tb_record's V_STEP
 FIGSIZE = (6.4, 4.0)     # in, 640 x 400 px

@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 MARKERS = {"results": ("<!-- results:begin -->", "<!-- results:end -->"),
            "characteristics": ("<!-- characteristics:begin -->", "<!-- characteristics:end -->")}
 # values.csv's netlist column in this design's words (sbp_core is the one drawn block)
@@ -61,8 +61,8 @@ def name(spec):
 
 
 def results(rows, values, status):
-    out = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status (signoff) |",
-           "|---|---|---|---|---|---|---|---|"]
+    out = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist | Status (signoff) |",
+           "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for spec in rows:
         cols = []
         for c in CORNERS:

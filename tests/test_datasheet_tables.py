@@ -57,14 +57,14 @@ def test_figures_missing_file_fails(tmp_path):
 
 
 def test_row_values_needs_one_value_a_corner(tmp_path):
-    write_values(tmp_path, "gain", [39.9, 39.8, 39.7])
-    assert dt.row_values(tmp_path, "gain") == {"tt": 39.9, "ss_cold": 39.8, "ff_hot": 39.7}
+    write_values(tmp_path, "gain", [39.9, 39.8, 39.7, 39.6])
+    assert dt.row_values(tmp_path, "gain") == {"tt": 39.9, "ss_cold": 39.8, "ff_hot": 39.7, "fs_hot": 39.6}
     with pytest.raises(dt.TableError):
         dt.row_values(tmp_path, "noise")
 
 
 def test_gain_split_parts_add_up(tmp_path):
-    write_values(tmp_path, "gain", [39.85, 39.85, 39.85])
+    write_values(tmp_path, "gain", [39.85, 39.85, 39.85, 39.85])
     write_model_logs(tmp_path, ratio_db=39.93, loop_db=-0.07)
     table = dt.gain_table(tmp_path)
     counts = cell(table, "Cin/Cf from the unit counts, dB", "tt")
@@ -76,3 +76,24 @@ def test_gain_split_parts_add_up(tmp_path):
     assert cell(table, "sum of the two terms, dB", "ss_cold") == pytest.approx(39.86, abs=1e-4)
     # the row sits below the sum: the residual is negative
     assert cell(table, "row less the sum, dB", "ff_hot") == pytest.approx(-0.01, abs=1e-4)
+
+
+def test_ready_figures_reads_a_copy_not_ready(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("t_ready_up_ms = 1.5\nt_ready_en_ms = 289\n")
+    assert dt.ready_figures(log) == {"t_ready_up_ms": 1.5, "t_ready_en_ms": 289.0}
+    log.write_text("settle.py: /x/ready_up.txt: not ready at the end of the record; last window\n"
+                   "t_ready_en_ms = 0\n")
+    assert dt.ready_figures(log) == {"t_ready_up_ms": None, "t_ready_en_ms": 0.0}
+    assert dt.ready_ms(None) == "none in 0.45 s"
+    # a copy neither ready nor reported as not ready fails
+    log.write_text("t_ready_en_ms = 0\n")
+    with pytest.raises(dt.TableError):
+        dt.ready_figures(log)
+
+
+def test_unsigned_zero_only_drops_the_sign_of_zero():
+    assert dt.unsigned_zero(-0.2, ".0f") == "0"
+    assert dt.unsigned_zero(-0.6, ".0f") == "-1"
+    assert dt.unsigned_zero(-0.05, ".2f") == "-0.05"
+    assert dt.unsigned_zero(58.4, ".0f") == "58"

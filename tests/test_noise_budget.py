@@ -11,7 +11,8 @@ import noise_budget  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "doc", "noise_budget.py")
 
-# extracted core: pair, mirror, M6, tail, bias diode, bias resistors on an unnamed net, a dummy
+# extracted core: pair, mirror, M6, tail, bias diode, bias resistors on an unnamed net, a dummy,
+# a mirror degeneration resistor and one of M6's
 EXTRACTED = """\
 * The cells of bench noise
 .subckt sbp_core inp inn out vbp en run vdd vss
@@ -27,6 +28,8 @@ X8 net_a vss vss sky130_fd_pr__res_high_po_0p69 l=74
 X9 vss vss vss vss sky130_fd_pr__nfet_01v8 w=22 l=20
 X10 xota_nz out sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X11 xota_nm xota_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+X12 xota_s3 vss vss sky130_fd_pr__res_high_po_1p41 l=90
+X13 xota_s6 xota_r6a vss sky130_fd_pr__res_high_po_1p41 l=90
 .ends sbp_core
 """
 
@@ -168,6 +171,8 @@ def test_roles_of_extracted_core(tmp_path):
         "m.xch.xcore.x6.msky130_fd_pr__pfet_01v8_lvt": "tail and bias",
         "r.xch.xcore.x7.x0.rbody": "tail and bias",
         "r.xch.xcore.x8.x0.rhead": "tail and bias",
+        "r.xch.xcore.x12.x0.rbody": "load mirror",
+        "r.xch.xcore.x13.x0.rbody": "second stage",
         "rsp": "electrode resistors",
         "rsn": "electrode resistors",
         "m.xch.xfe.xprp.xm1.msky130_fd_pr__pfet_01v8": "pseudo-resistors",

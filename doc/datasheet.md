@@ -41,8 +41,13 @@ held nodes cannot drift and the channel is ready again t_hold after en rises.
 While run is low the OTA clamps both pair drains and opens a switch in the source of M7, so that
 the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated
 pwell whose body is vref, which keeps their drains at zero bias and their leakage out of the
-inputs. The OTA runs a 5 uA tail and a 0.5 uA second stage, and each device of its input pair has
-4992 um2 of gate, a size set by the offset that out shows after the release.
+inputs. The OTA runs a 4 uA tail and a 0.5 uA second stage, and the bias loop 0.25 uA in each
+branch. Each device of the input pair (pfet_01v8_lvt, W 1248 L 4) has 4992 um2 of gate, a size set
+by the offset that out shows after the release. The load mirror is nfet_01v8_lvt at W/L 352/10
+with 28 kohm of res_high_po under each source. The low-threshold mirror leaves the pair's drains
+low enough for the kit's fs corner at 1.35 V, and the degeneration divides the power of the
+mirror's noise current by about 8. M6 and the Rz replica carry the same drop, so the pair's two drains sit at
+one voltage.
 
 ## Operating conditions
 
@@ -55,8 +60,10 @@ inputs. The OTA runs a 5 uA tail and a 0.5 uA second stage, and each device of i
 | Load on out | | 1 | | pF |
 | en high / low | vdd - 0.3 | | 0.3 | V |
 
-The corners are tt (tt, 1.5 V, 27 C), ss_cold (ss, 1.35 V, 0 C, res and cap high) and ff_hot
-(ff, 1.8 V, 70 C, res and cap low). Nothing is trimmed.
+The corners are tt (tt, 1.5 V, 27 C), ss_cold (ss, 1.35 V, 0 C, res and cap high), ff_hot
+(ff, 1.8 V, 70 C, res and cap low) and fs_hot (fs, 1.35 V, 70 C, res and cap low). fs_hot is
+where the lvt pair's |Vgs| is least against the nfet mirror's Vgs, so the pair has the least room
+there. Nothing is trimmed.
 
 ## Electrical characteristics
 
@@ -69,27 +76,28 @@ samples where a row has them). The netlist column says where each figure comes f
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
 | Transient gain of the whole channel, 20 Hz tone over 300 mV electrode offset, typical | tt | 39.85 | 39.85 | 39.85 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
-| Transient gain of the whole channel, 20 Hz tone over 300 mV electrode offset | tt, ss_cold, ff_hot | 39.71 | 39.85 | 39.86 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
-| Gain at 20 Hz, 40 dB within 0.5 dB, extracted core in the channel | tt, ss_cold, ff_hot | 39.86 | 39.86 | 39.86 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
-| High-pass -3 dB corner | tt, ss_cold, ff_hot | 7.71e-05 | 0.003123 | 0.3632 | Hz | <= 0.5 | extracted core, other blocks schematic |
-| Low-pass -3 dB corner into the 1 pF sampling load | tt, ss_cold, ff_hot | 2867 | 3624 | 4691 | Hz | >= 1000 | extracted core, other blocks schematic |
-| Input-referred noise, 0.5 Hz to 1 kHz, 10 kohm source resistors included, rms | tt, ss_cold, ff_hot | 2.236 | 2.288 | 2.828 | uV | <= 5 | extracted core, other blocks schematic |
-| CMRR at 50 Hz, worst mismatch sample, at 1.35 V, every corner | tt, ss_cold, ff_hot, vdd=1.35, 20 mismatch samples at each | 62.55 | 96.06 | 122.4 | dB | >= 50 | extracted core, other blocks schematic |
-| THD for a 5 mVpp 100 Hz input, 1.35 V, slow, 0 C, every mismatch sample | ss_cold, 20 mismatch samples at each | 0.06751 | - | 0.07445 | % | <= 1 | extracted core, other blocks schematic |
-| Total supply power, enabled, typical | tt | 10.29 | 10.29 | 10.29 | uW | <= 21 | extracted core, other blocks schematic |
-| Phase margin of the feedback loop in the channel, 1 pF load | tt, ss_cold, ff_hot | 89.52 | 89.77 | 89.97 | deg | >= 60 | extracted core, other blocks schematic |
-| Bias start-up time after supply ramp or enable | tt, ss_cold, ff_hot | 0.001651 | 0.002542 | 0.003822 | ms | <= 1 | extracted core |
-| Real-number model's upper -3 dB frequency against the transistors', same corner | tt, ss_cold, ff_hot | 1.645 | 2.09 | 2.09 | % | <= 15 | model, parameters from the extracted core's block runs |
-| Noise efficiency factor, total supply current, source resistors shorted (stretch) | tt | 7.056 | 7.056 | 7.056 |  | <= 5 | extracted core, other blocks schematic |
-| Least Vds - Vdsat of the core's saturated devices in the channel's quiescent point, 1.35 V | tt, ss_cold, ff_hot, vdd=1.35 | 114.1 | 209.7 | 209.7 | mV | >= 100 | extracted core, other blocks schematic |
-| out - vref 0.5 ms after the settle switches release the channel, at most 100 mV so that a +-0.25 V swing stays inside the output range at 1.35 V | tt, ss_cold, ff_hot, vdd=1.35, vdd=1.8 | -4.678 | -3.608 | -2.413 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
-| The same over 20 mismatch samples at 1.35 V: the OTA's offset times the noise gain | tt, ss_cold, ff_hot, vdd=1.35, 20 mismatch samples at each | -70.53 | -23.17 | 24.11 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
-| Real-number model's gain at 20 Hz, its own response, parameters from the corner's block runs | tt, ss_cold, ff_hot | 39.87 | 39.87 | 39.87 | dB | >= 39.5 <= 40.5 | model, parameters from the extracted core's block runs |
+| Transient gain of the whole channel, 20 Hz tone over 300 mV electrode offset | tt, ss_cold, ff_hot, fs_hot | 39.67 | 39.85 | 39.85 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
+| Gain at 20 Hz, 40 dB within 0.5 dB, extracted core in the channel | tt, ss_cold, ff_hot, fs_hot | 39.79 | 39.85 | 39.85 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
+| High-pass -3 dB corner | tt, ss_cold, ff_hot, fs_hot | 7.487e-05 | 0.003119 | 0.411 | Hz | <= 0.5 | extracted core, other blocks schematic |
+| Low-pass -3 dB corner into the 1 pF sampling load | tt, ss_cold, ff_hot, fs_hot | 2073 | 2667 | 3541 | Hz | >= 1000 | extracted core, other blocks schematic |
+| Input-referred noise, 0.5 Hz to 1 kHz, 10 kohm source resistors included, rms | tt, ss_cold, ff_hot, fs_hot | 1.457 | 1.477 | 2.192 | uV | <= 5 | extracted core, other blocks schematic |
+| CMRR at 50 Hz, worst mismatch sample, at 1.35 V, every corner | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, 20 mismatch samples at each | 60.35 | 91.1 | 116.9 | dB | >= 50 | extracted core, other blocks schematic |
+| THD for a 5 mVpp 100 Hz input, 1.35 V, slow, 0 C, every mismatch sample | ss_cold, 20 mismatch samples at each | 0.06739 | - | 0.07628 | % | <= 1 | extracted core, other blocks schematic |
+| Total supply power, enabled, typical | tt | 7.815 | 7.815 | 7.815 | uW | <= 21 | extracted core, other blocks schematic |
+| Phase margin of the feedback loop in the channel, 1 pF load | tt, ss_cold, ff_hot, fs_hot | 86.89 | 87.27 | 87.81 | deg | >= 60 | extracted core, other blocks schematic |
+| Bias start-up time after supply ramp or enable | tt, ss_cold, ff_hot, fs_hot | 0.002517 | 0.003777 | 0.005564 | ms | <= 1 | extracted core |
+| Real-number model's upper -3 dB frequency against the transistors', same corner | tt, ss_cold, ff_hot, fs_hot | 5.998 | 6.63 | 7.14 | % | <= 15 | model, parameters from the extracted core's block runs |
+| Noise efficiency factor, total supply current, source resistors shorted (stretch) | tt | 3.766 | 3.766 | 3.766 |  | <= 5 | extracted core, other blocks schematic |
+| Least Vds - Vdsat of the core's saturated devices in the channel's quiescent point, 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35 | 160.1 | 318.7 | 318.7 | mV | >= 100 | extracted core, other blocks schematic |
+| out - vref 0.5 ms after the settle switches release the channel, at most 100 mV so that a +-0.25 V swing stays inside the output range at 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, vdd=1.8 | -5.424 | -3.477 | -1.8 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
+| The same over 20 mismatch samples at 1.35 V: the OTA's offset times the noise gain | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, 20 mismatch samples at each | -90.17 | 4.533 | 72.82 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
+| Real-number model's gain at 20 Hz, its own response, parameters from the corner's block runs | tt, ss_cold, ff_hot, fs_hot | 39.8 | 39.87 | 39.87 | dB | >= 39.5 <= 40.5 | model, parameters from the extracted core's block runs |
 <!-- characteristics:end -->
 
-The supply current is 6.86 uA enabled and 60 nA with en low (the reference alone) at tt, from the
-power row's run on the extracted core. The stretch row nef is not met, because the load mirror
-carries most of the input noise (noise budget below).
+The supply current is 5.21 uA enabled and 60 nA with en low (the reference alone) at tt, from the
+power row's run on the extracted core. Of the 5.21 uA, 4 uA run the input pair, 0.5 uA the second
+stage, 0.25 uA the Rz replica, 0.5 uA the bias loop and 0.06 uA the reference. The stretch row nef
+is met with 25% to spare (3.77 against 5, the nef row's run on the extracted core).
 
 ## Noise budget
 
@@ -101,33 +109,35 @@ noise bench adds the 4kTG of the pseudo-resistors and the settle switches, with 
 the channel's operating point, shaped by the channel (the "4kTG added" lines, part of the noise
 row). The last line is the reference's divider (res_xhigh_po), its 4kTR at vref (vn_4ktr_uvrms,
 vref_op, `make blocks`) times the part of a noise current into vref that reaches the input
-(ref_in_pct of the psrr bench, `make psrr`, 0.16% at tt). That line is not in the noise row.
+(ref_in_pct of the psrr bench, `make psrr`, 0.22% at tt). That line is not in the noise row.
 Powers add, so the shares sum to 100%, and the sum is set against the row.
 
 <!-- noise-budget:begin -->
-| Source | tt uVrms | tt % | ss_cold uVrms | ss_cold % | ff_hot uVrms | ff_hot % |
-|---|---:|---:|---:|---:|---:|---:|
-| input pair | 0.9125 | 15.91 | 0.8896 | 15.83 | 0.9565 | 11.44 |
-| load mirror | 2.0120 | 77.33 | 1.9747 | 78.01 | 2.0811 | 54.15 |
-| second stage | 0.0787 | 0.12 | 0.0752 | 0.11 | 0.0833 | 0.09 |
-| tail and bias | 0.0154 | 0.00 | 0.0150 | 0.00 | 0.0159 | 0.00 |
-| electrode resistors | 0.5753 | 6.32 | 0.5491 | 6.03 | 0.6150 | 4.73 |
-| pseudo-resistors | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0015 | 0.00 |
-| pseudo-resistors, 4kTG added | 0.0819 | 0.13 | 0.0114 | 0.00 | 1.0068 | 12.67 |
-| settle switches | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 |
-| settle switches, 4kTG added | 0.0974 | 0.18 | 0.0137 | 0.00 | 1.1631 | 16.91 |
-| reference | 0.0001 | 0.00 | 0.0001 | 0.00 | 0.0001 | 0.00 |
-| other | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 |
-| reference, 4kTR through the channel | 0.0151 | 0.00 | 0.0191 | 0.01 | 0.0114 | 0.00 |
-| sum (root-sum-square) | 2.2879 | 100.00 | 2.2358 | 100.00 | 2.8280 | 100.00 |
-| noise row | 2.2879 |  | 2.2357 |  | 2.8280 |  |
+| Source | tt uVrms | tt % | ss_cold uVrms | ss_cold % | ff_hot uVrms | ff_hot % | fs_hot uVrms | fs_hot % |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| input pair | 0.9957 | 45.46 | 0.9739 | 44.66 | 1.0385 | 23.18 | 1.0237 | 21.80 |
+| load mirror | 0.9140 | 38.31 | 0.9307 | 40.78 | 0.9072 | 17.69 | 0.9265 | 17.86 |
+| second stage | 0.0727 | 0.24 | 0.0744 | 0.26 | 0.0723 | 0.11 | 0.1124 | 0.26 |
+| tail and bias | 0.0234 | 0.03 | 0.0246 | 0.03 | 0.0229 | 0.01 | 0.0358 | 0.03 |
+| electrode resistors | 0.5757 | 15.20 | 0.5495 | 14.22 | 0.6152 | 8.13 | 0.6152 | 7.87 |
+| pseudo-resistors | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0015 | 0.00 | 0.0045 | 0.00 |
+| pseudo-resistors, 4kTG added | 0.0819 | 0.31 | 0.0116 | 0.01 | 1.0069 | 21.79 | 1.0750 | 24.04 |
+| settle switches | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 |
+| settle switches, 4kTG added | 0.0975 | 0.44 | 0.0138 | 0.01 | 1.1631 | 29.08 | 1.1630 | 28.14 |
+| reference | 0.0001 | 0.00 | 0.0002 | 0.00 | 0.0001 | 0.00 | 0.0001 | 0.00 |
+| other | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 |
+| reference, 4kTR through the channel | 0.0212 | 0.02 | 0.0269 | 0.03 | 0.0157 | 0.01 | 0.0171 | 0.01 |
+| sum (root-sum-square) | 1.4767 | 100.00 | 1.4573 | 100.00 | 2.1570 | 100.00 | 2.1925 | 100.00 |
+| noise row | 1.4766 |  | 1.4570 |  | 2.1569 |  | 2.1925 |  |
 <!-- noise-budget:end -->
 
-The load mirror (M3, M4, W/L 220/20) dominates at every corner. In the tt run's per-generator
-file its 1/f part is 51% of the power and its thermal part 26%, three times the thermal part of
-the input pair (9%). A larger pair would not lower it, and the stretch row nef is missed for this
-reason. At ff_hot the junction terms of the pseudo-resistors and the switches, whose conductance
-is about a hundred times that at tt, add almost a third of the power. The reference reaches out and
+At tt and ss_cold the input pair and the load mirror (M3 and M4 with their degeneration
+resistors) carry about 45% and 40% of the power, and the electrode resistors most of the rest. The
+mirror gives 0.91 uVrms at tt, against 2.01 uVrms for the undegenerated nfet_01v8 mirror of the
+first design (its noise row at tt, where it carried 77% of the power), 4.8 times less power. The
+kit's res_high_po has no flicker term in ngspice, so the resistors' share is thermal alone. At
+ff_hot and fs_hot the junction terms of the pseudo-resistors and the switches, whose conductance
+is about a hundred times that at tt, add about half of the power. The reference reaches out and
 vref alike, so out - vref rejects it and its line stays below 0.02 uVrms.
 
 ## Gain error
@@ -142,18 +152,18 @@ the swing at xn that the bridge carries to xp. With equal Cp on both inputs Cp d
 ideal ratio, so its line is small.
 
 <!-- gain-error:begin -->
-| Term | tt | ss_cold | ff_hot |
-|---|---:|---:|---:|
-| A0, dB (core_ol) | 83.17 | 82.73 | 83.95 |
-| beta | 0.007920 | 0.008147 | 0.007630 |
-| Cin/Cf from the unit counts, dB | +40.0000 | +40.0000 | +40.0000 |
-| the pseudo-resistor's a-b capacitance across Cf, dB | -0.0520 | -0.0492 | -0.0555 |
-| Cp and the bridge through the pair's gate capacitance, dB | +0.0000 | +0.0000 | +0.0000 |
-| capacitor ratio, dB | +39.9480 | +39.9508 | +39.9445 |
-| finite loop gain -20 log10(1 + 1/(A0 beta)), dB | -0.0758 | -0.0775 | -0.0719 |
-| sum of the two terms, dB | +39.8721 | +39.8733 | +39.8726 |
-| gain row (ac, 20 Hz), dB | 39.8567 | 39.8588 | 39.8559 |
-| row less the sum, dB | -0.0154 | -0.0145 | -0.0167 |
+| Term | tt | ss_cold | ff_hot | fs_hot |
+|---|---:|---:|---:|---:|
+| A0, dB (core_ol) | 82.61 | 81.75 | 83.78 | 78.23 |
+| beta | 0.007916 | 0.008168 | 0.007578 | 0.007552 |
+| Cin/Cf from the unit counts, dB | +40.0000 | +40.0000 | +40.0000 | +40.0000 |
+| the pseudo-resistor's a-b capacitance across Cf, dB | -0.0520 | -0.0492 | -0.0555 | -0.0520 |
+| Cp and the bridge through the pair's gate capacitance, dB | +0.0000 | +0.0000 | +0.0000 | +0.0000 |
+| capacitor ratio, dB | +39.9480 | +39.9508 | +39.9445 | +39.9480 |
+| finite loop gain -20 log10(1 + 1/(A0 beta)), dB | -0.0809 | -0.0865 | -0.0738 | -0.1399 |
+| sum of the two terms, dB | +39.8671 | +39.8643 | +39.8707 | +39.8082 |
+| gain row (ac, 20 Hz), dB | 39.8512 | 39.8497 | 39.8537 | 39.7918 |
+| row less the sum, dB | -0.0159 | -0.0146 | -0.0170 | -0.0164 |
 <!-- gain-error:end -->
 
 The two terms leave about 0.015 dB of the row unexplained at each corner, which we have not traced
@@ -187,11 +197,15 @@ The drawn core (sbp_core), drawn from its GDS by `doc/plot_layout.py`:
 
 `layout/sbp_core.tcl` places the OTA (`layout/sbp_ota.tcl`) and the bias mirrored to its west
 (`layout/sbp_bias.tcl`) and joins them on metal 2 to 4. Each script draws its devices with the
-kit's Magic generators and wires them by hand. The input pair is two rows of 64 two-finger units
-in ABBA / BAAB order with dummies at both row ends, in its own nwell on the tail. The mirror
-M3/M4 is interdigitated with M6 and M6r on the same 22 um finger, the bias's M1 and M2 (1:8) are
-a common centroid with Rs folded beside them, and Cc is a 3 x 5 array of 25 um MIM units. Every
-well has its ring (p+ on vss, n+ on the well's supply).
+kit's Magic generators and wires them by hand. The input pair is two rows of 32 two-finger units
+(W 19.5 L 4 a finger) in ABBA / BAAB order with dummies at both row ends, in its own nwell on the
+tail. The mirror is one row of 19 single fingers of W 44 L 10, each in its own diffusion between
+tap columns, in the order A B A B A B A B C D C B A B A B A B A (A = M3, B = M4, C = M6, D = M6r),
+so that all four share one centroid, with a dummy at each end. The 14 degeneration resistors
+(res_high_po w 0.69 l 60) lie in one array with a dummy at each end, R3 and R4 side by side at its
+centre and the units of R6 and R6r split about it. The bias's M1 and M2 (1:8) are a common
+centroid with Rs folded beside them, and Cc is a 3 x 5 array of 25 um MIM units. Every well has
+its ring (p+ on vss, n+ on the well's supply).
 
 From `signoff run signoff/sbp_core.toml` on 2026-12-25, which runs DRC in the kit's KLayout deck
 and in Magic, LVS in netgen and the capacitance extraction (no wire resistance, no antenna or
@@ -200,9 +214,9 @@ density rules):
 <!-- core:begin -->
 | Cell | Area, um2 | Extracted wiring, fF | DRC | LVS |
 |---|---:|---:|---|---|
-| sbp_core | 76,948 | 5,673 | no violation | 47 devices and 8 ports match |
-| sbp_ota | 57,934 | 5,401 | no violation | 30 devices and 7 ports match |
-| sbp_bias | 2,737 | 244 | no violation | 17 devices and 4 ports match |
+| sbp_core | 86,774 | 5,332 | no violation | 65 devices and 8 ports match |
+| sbp_ota | 69,725 | 5,058 | no violation | 44 devices and 7 ports match |
+| sbp_bias | 3,182 | 245 | no violation | 21 devices and 4 ports match |
 <!-- core:end -->
 
 ## Supply rejection
@@ -212,20 +226,20 @@ offset, the extracted core and the 1 pF load (psrr bench, `make psrr`). Each PSR
 differential gain over the supply's transfer at 100 Hz, so it is referred to the input.
 
 <!-- psrr:begin -->
-| At 100 Hz | tt | ss_cold | ff_hot |
-|---|---:|---:|---:|
-| out - vref per volt on vdd, dB | -39.1 | -37.0 | -41.2 |
-| out per volt on vdd, dB | -8.0 | -8.0 | -8.0 |
-| vref per volt on vdd, dB | -8.0 | -8.0 | -8.0 |
-| differential gain at 20 Hz, dB | 39.9 | 39.9 | 39.9 |
-| PSRR of out - vref, input-referred, dB | 78.9 | 76.9 | 81.1 |
-| PSRR of out alone, input-referred, dB | 47.8 | 47.9 | 47.8 |
+| At 100 Hz | tt | ss_cold | ff_hot | fs_hot |
+|---|---:|---:|---:|---:|
+| out - vref per volt on vdd, dB | -36.1 | -33.8 | -38.4 | -38.0 |
+| out per volt on vdd, dB | -8.0 | -8.1 | -8.0 | -8.0 |
+| vref per volt on vdd, dB | -8.0 | -8.0 | -8.0 | -8.0 |
+| differential gain at 20 Hz, dB | 39.9 | 39.8 | 39.9 | 39.8 |
+| PSRR of out - vref, input-referred, dB | 75.9 | 73.6 | 78.3 | 77.7 |
+| PSRR of out alone, input-referred, dB | 47.8 | 47.9 | 47.8 | 47.8 |
 <!-- psrr:end -->
 
 out follows vref, and vref is 0.4 vdd by design, so out alone carries 0.4 of any supply ripple.
 The ADC must therefore take vref as its reference for out (a pseudo-differential input, or a
-reference derived from the vref pin). 1 mVpp of 100 Hz ripple then reads as 0.1 uVpp at the
-input, against 4 uVpp for an ADC that samples out against ground or its own reference. The
+reference derived from the vref pin). 1 mVpp of 100 Hz ripple then reads as 0.16 uVpp at the
+input (tt), against 4 uVpp for an ADC that samples out against ground or its own reference. The
 rejection of out - vref falls to about 60 dB at 1 kHz (psrr.png, from the same runs).
 
 ![supply rejection](psrr.png)
@@ -246,31 +260,31 @@ and compares its f_LP with the ac bench's. It never reads the channel's own f_LP
 model's.
 
 <!-- model:begin -->
-| Parameter or figure | tt | ss_cold | ff_hot |
-|---|---:|---:|---:|
-| C unit, fF | 499.9 | 564.1 | 439.6 |
-| A0, dB | 83.17 | 82.73 | 83.95 |
-| GBW, kHz | 439.9 | 340.7 | 589.5 |
-| C_D (bridge), pF | 6.82 | 6.66 | 7.08 |
-| C_G, pF | -1.59 | -1.47 | -1.74 |
-| G_PR at 0 V, fS | 9.951 | 0.2728 | 1019 |
-| V_KP, V_KN, mV | 35.7, 51.0 | 32.5, 42.7 | 40.8, 67.9 |
-| C_PR, fF | 3.00 | 3.20 | 2.82 |
-| white floor, nV/rtHz | 40.6 | 40.9 | 40.6 |
-| 1/f corner, Hz | 110 | 108 | 110 |
-| rails: headroom to vdd, to vss, mV | 0, 3 | 0, 2 | 0, 5 |
-| midband gain (tones), dB | 39.873 | 39.874 | 39.866 |
-| f_LP of the model (tones), Hz | 3548 | 2820 | 4603 |
-| f_LP of the transistors (ac), Hz | 3624 | 2867 | 4691 |
-| flp_err_pct | 2.09 | 1.65 | 1.87 |
-| f_HP from the equations, Hz | 0.00315 | 7.65e-05 | 0.366 |
-| noise from the equations, uVrms | 2.285 | 2.223 | 2.582 |
-| record: gain before the step, dB | 39.88 | 39.88 | 39.60 |
-| record: recovery to the linear range, s | 0.049 | 1.73 | 0.00101 |
-| record: gain over its last 2 s, dB | 37.96 | 39.32 | 37.42 |
-| noise of a 20 s record (`make model-noise`), uVrms | 2.225 | 2.160 | 2.455 |
-| THD of a 5 mVpp 100 Hz input (`make model-linearity`), % | 0.095 | 0.007 | 0.751 |
-| largest 100 Hz input within 1% THD, 1 mVpp steps, mVpp | 9 | 11 | 5 |
+| Parameter or figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---:|---:|---:|---:|
+| C unit, fF | 499.9 | 564.1 | 439.6 | 439.6 |
+| A0, dB | 82.61 | 81.75 | 83.78 | 78.23 |
+| GBW, kHz | 308.3 | 234.3 | 422.5 | 389.9 |
+| C_D (bridge), pF | 6.90 | 6.64 | 7.33 | 7.56 |
+| C_G, pF | -1.75 | -1.59 | -1.94 | -2.32 |
+| G_PR at 0 V, fS | 9.951 | 0.2728 | 1019 | 1161 |
+| V_KP, V_KN, mV | 35.7, 51.0 | 32.5, 42.7 | 40.8, 67.9 | 41.6, 54.3 |
+| C_PR, fF | 3.00 | 3.20 | 2.82 | 2.64 |
+| white floor, nV/rtHz | 29.6 | 30.4 | 29.0 | 29.0 |
+| 1/f corner, Hz | 51 | 49 | 53 | 53 |
+| rails: headroom to vdd, to vss, mV | 0, 58 | 0, 51 | 0, 68 | 0, 68 |
+| midband gain (tones), dB | 39.868 | 39.865 | 39.865 | 39.799 |
+| f_LP of the model (tones), Hz | 2490 | 1949 | 3288 | 3057 |
+| f_LP of the transistors (ac), Hz | 2667 | 2073 | 3541 | 3255 |
+| flp_err_pct | 6.63 | 6.00 | 7.14 | 6.08 |
+| f_HP from the equations, Hz | 0.00315 | 7.65e-05 | 0.366 | 0.418 |
+| noise from the equations, uVrms | 1.516 | 1.491 | 1.863 | 1.905 |
+| record: gain before the step, dB | 39.87 | 39.87 | 39.59 | 39.43 |
+| record: recovery to the linear range, s | 0.05 | 1.74 | 0.00101 | 0.004 |
+| record: gain over its last 2 s, dB | 37.96 | 39.24 | 37.43 | 37.37 |
+| noise of a 20 s record (`make model-noise`), uVrms | 1.465 | 1.428 | 1.735 | 1.754 |
+| THD of a 5 mVpp 100 Hz input (`make model-linearity`), % | 0.094 | 0.007 | 0.751 | 1.253 |
+| largest 100 Hz input within 1% THD, 1 mVpp steps, mVpp | 9 | 11 | 5 | 4 |
 <!-- model:end -->
 
 The parameters come from the model bench in the `signoff run` at each corner; the figures below
@@ -294,61 +308,66 @@ Runs that are not rows, made on 2026-12-25 from this tree by the make target nam
 with an ideal bias), core_ol runs the extracted core, and psrr the channel with the extracted core.
 
 <!-- blocks:begin -->
-| Run and figure | tt | ss_cold | ff_hot |
-|---|---:|---:|---:|
-| ota_ol (schematic OTA, ideal bias): A0, dB | 83.2 | 83.0 | 83.5 |
-| ota_ol: GBW at 1 kHz, kHz | 458 | 431 | 475 |
-| ota_ol: input capacitance Cp, pF | 4.80 | 4.74 | 4.92 |
-| ota_ol: slew rate, V/ms | 25.7 | 22.8 | 29.2 |
-| core_ol (extracted core): A0, dB | 83.17 | 82.73 | 83.95 |
-| core_ol: GBW at 1 kHz, kHz | 439.9 | 340.7 | 589.5 |
-| core_ol: Cp, pF | 5.23 | 5.19 | 5.34 |
-| core_ol: Cp's bridge from xn to xp, pF | 6.82 | 6.66 | 7.08 |
-| bias_op: bias current, uA | 0.503 | 0.410 | 0.659 |
-| bias_op: n phiT ln 8 / Rs, uA | 0.505 | 0.416 | 0.652 |
-| bias_start: bias on after en rises, us | 2.49 | 3.72 | 1.64 |
-| pr_dc: R0 at 0 V, Tohm | 100.5 | 3666 | 0.9818 |
-| pr_dc: f_HP with Cf 0.5 pF, Hz | 0.0032 | 8.7e-05 | 0.32 |
-| pr_dc: I(+0.3 V) / I(+0.03 V) | 3525 | 7027 | 1478 |
-| pr_dc: I(-0.3 V) / I(-0.03 V) | 813 | 2073 | 243 |
-| pr_dc: a-b capacitance, fF | 3.00 | 3.20 | 2.82 |
-| vref_op: vref / vdd | 0.4001 | 0.4001 | 0.4001 |
-| vref_op: divider current as simulated, nA | 60 | 47 | 85 |
-| vref_op: the same with the kit's temperature coefficient by hand, nA | 60 | 44 | 94 |
-| vref_op: Thevenin resistance at vref, Mohm | 5.97 | 7.36 | 4.59 |
-| vref_op: 4kTR at vref by hand, 0.5 Hz to 1 kHz, uVrms | 9.62 | 9.93 | 9.17 |
-| vref_op: vref settled after the supply edge, held nodes on it, ms | 3.29 | 3.75 | 2.88 |
-| psrr: a noise current into vref that reaches the input, % | 0.157 | 0.192 | 0.124 |
-| settle_hold: t_hold at 1.35 V, ms | 2.04 | 3.25 | 1.29 |
-| settle_hold: t_hold at 1.8 V, ms | 1.23 | 1.71 | 0.88 |
-| settle_sw: switch on-resistance, kohm | 66 | 106 | 43 |
-| settle_sw: static current after the hold, nA | 0.0023 | 0.00021 | 0.053 |
-| vref_xhigh: res_xhigh_po noise as % of 4kTR | 0.004 | 0.004 | 0.004 |
-| vref_xhigh: res_xhigh_po temperature coefficient, ppm/K | -0.03 | -0.02 | -0.03 |
+| Run and figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---:|---:|---:|---:|
+| ota_ol (schematic OTA, ideal bias): A0, dB | 82.6 | 82.0 | 83.4 | 79.0 |
+| ota_ol: GBW at 1 kHz, kHz | 328 | 302 | 351 | 331 |
+| ota_ol: input capacitance Cp, pF | 4.92 | 4.78 | 5.14 | 5.04 |
+| ota_ol: slew rate, V/ms | 25.7 | 22.8 | 29.1 | 28.9 |
+| core_ol (extracted core): A0, dB | 82.61 | 81.75 | 83.78 | 78.23 |
+| core_ol: GBW at 1 kHz, kHz | 308.3 | 234.3 | 422.5 | 389.9 |
+| core_ol: Cp, pF | 5.16 | 5.04 | 5.39 | 5.24 |
+| core_ol: Cp's bridge from xn to xp, pF | 6.90 | 6.64 | 7.33 | 7.56 |
+| bias_op: bias current, uA | 0.245 | 0.199 | 0.322 | 0.322 |
+| bias_op: n phiT ln 8 / Rs, uA | 0.253 | 0.208 | 0.326 | 0.331 |
+| bias_start: bias on after en rises, us | 3.68 | 5.40 | 2.50 | 3.34 |
+| pr_dc: R0 at 0 V, Tohm | 100.5 | 3666 | 0.9818 | 0.8614 |
+| pr_dc: f_HP with Cf 0.5 pF, Hz | 0.0032 | 8.7e-05 | 0.32 | 0.37 |
+| pr_dc: I(+0.3 V) / I(+0.03 V) | 3525 | 7027 | 1478 | 1364 |
+| pr_dc: I(-0.3 V) / I(-0.03 V) | 813 | 2073 | 243 | 532 |
+| pr_dc: a-b capacitance, fF | 3.00 | 3.20 | 2.82 | 2.64 |
+| vref_op: vref / vdd | 0.4001 | 0.4001 | 0.4001 | 0.4001 |
+| vref_op: divider current as simulated, nA | 60 | 47 | 85 | 64 |
+| vref_op: the same with the kit's temperature coefficient by hand, nA | 60 | 44 | 94 | 71 |
+| vref_op: Thevenin resistance at vref, Mohm | 5.97 | 7.36 | 4.59 | 4.60 |
+| vref_op: 4kTR at vref by hand, 0.5 Hz to 1 kHz, uVrms | 9.62 | 9.93 | 9.17 | 9.17 |
+| vref_op: vref settled after the supply edge, held nodes on it, ms | 3.29 | 3.75 | 2.88 | 2.71 |
+| psrr: a noise current into vref that reaches the input, % | 0.220 | 0.271 | 0.172 | 0.186 |
+| settle_hold: t_hold at 1.35 V, ms | 2.04 | 3.25 | 1.29 | 1.41 |
+| settle_hold: t_hold at 1.8 V, ms | 1.23 | 1.71 | 0.88 | 0.94 |
+| settle_sw: switch on-resistance, kohm | 66 | 106 | 43 | 109 |
+| settle_sw: static current after the hold, nA | 0.0023 | 0.00021 | 0.053 | 0.023 |
+| vref_xhigh: res_xhigh_po noise as % of 4kTR | 0.004 | 0.004 | 0.004 | 0.004 |
+| vref_xhigh: res_xhigh_po temperature coefficient, ppm/K | -0.03 | -0.02 | -0.03 | -0.03 |
 <!-- blocks:end -->
 
 The long records (ready, estep) run on the schematic core (`--schematic`), because the extracted
-core makes a 0.5 to 30 s transient about ten times slower. The ready figure is the time from the
-end of the supply ramp, or from en rising, until out stays within 50 mV of 100 vin and the tone's
-gain within 0.5 dB (`benches/settle.py`). It is 0 when out never leaves that band, because the hold
-keeps out at vref until the channel works. The estep figure is the recovery to the gain within
-0.5 dB with out within 250 mV of vref (the output's linear range), after a step at 0.1 s, and
-"none in 30 s" where the record ends outside that band.
+core makes a 0.5 to 30 s transient about ten times slower. `benches/settle.py` fits the 20 Hz
+tone and the mean of out - vref in 50 ms windows that start every 1 ms. A window passes when the
+tone's gain is within 0.5 dB of 40 dB as a vector (the amplitude within 0.5 dB and the phase
+within 3.4 degrees, so that an inverted or a held output fails) and its mean within a bound of 100
+times the input's: 50 mV for ready and 100 mV for estep. Before the tone starts a window passes on
+its mean and a quiet output. The figure is the start of the first window from which on every
+window passes, counted from the end of the supply ramp or from en rising (ready) or from the step
+at 0.1 s (estep), and "none in 30 s" where the last window of the record fails. The vector test is
+strict: after an electrode step the inputs' common mode sits away from vref for a while, the
+pseudo-resistors conduct more and the high-pass corner stays above 1 Hz, which turns the 20 Hz
+phase by more than 3.4 degrees, so the channel counts as not ready until that has decayed.
 
 <!-- records:begin -->
-| Run and figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ready: after a 10 us / 10 ms / 50 ms supply ramp, ms | 0 / 0 / 1.5 | 0 / 0 / 0 | 0 / 0 / 0 |
-| ready: after en rises, ms | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| ready: worst of both over 5 mismatch samples, 10 us ramp, ms | 0 to 0 | - | - |
-| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | 0.117 | 0.068 to 0.074 (the thd row, 20 samples) | 0.722 |
-| estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms | 132 / 3065 / 0 / 1 | 2900 / none in 30 s / 177 / 0.5 | 3.5 / 48 / 15.5 / 1.5 |
-| estep: the same at 1.35 V, ms | - | - | 6 / 418.5 / 0 / 0 |
+| Run and figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| ready: after a 10 us / 10 ms / 50 ms supply ramp, ms | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 105 | 0 / 0 / 0 |
+| ready: after en rises, ms | 0 / 0 / 0 | 0 / 0 / 0 | 31 / 31 / 71 | 28 / 29 / 68 |
+| ready: worst of both over 5 mismatch samples, 10 us ramp, ms | 0 to 289; 1 of 5 not ready in 0.45 s | - | - | - |
+| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | 0.118 | 0.067 to 0.076 (the thd row, 20 samples) | 0.722 | 1.127 |
+| estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms | 5541 / 1.037e+04 / 796 / 797 | 4389 / none in 30 s / 2.574e+04 / 1 | 7684 / 276 / 251 / 145 | 8201 / 2809 / 166 / 121 |
+| estep: the same at 1.35 V, ms | - | - | 7652 / 555 / 65 / 118 | (fs_hot is at 1.35 V) |
 <!-- records:end -->
 
 ## Crossing corners
 
-`make crossings` runs the short benches at six crossings of the ranges (benches/crossings.toml),
+`make crossings` runs the short benches at nine crossings of the ranges (benches/crossings.toml),
 with the channel's row benches on the extracted core, the block benches on the schematic and
 ready on the schematic core. headroom and settle_hold run at the supplies of their rows (1.35 V,
 and 1.35 and 1.8 V), so ff_hot_lv repeats ff_hot there and ff_cold repeats ff_cold_lv.
@@ -356,21 +375,27 @@ and 1.35 and 1.8 V), so ff_hot_lv repeats ff_hot there and ff_cold repeats ff_co
 <!-- crossings:begin -->
 | Corner | gain, dB | f_HP, Hz | f_LP, Hz | noise, uVrms | phase margin, deg | t_on, us | tran gain, dB | headroom, mV | hold release at 1.35 / 1.8 V, mV | ready after ramp / en, ms |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
-| ff_hot_lv (ff, 1.35 V, 70 C, res low, cap low) | 39.78 | 0.36 | 4212 | 2.84 | 90.2 | 2.4 | 39.64 | 114 | -4.7 / -4.5 | 0 / 0 |
-| ss_hot (ss, 1.8 V, 70 C, res high, cap high) | 39.88 | 0.28 | 3083 | 2.65 | 89.7 | 2.4 | 39.75 | 237 | -3.2 / -4.1 | 0 / 0 |
-| ff_cold (ff, 1.8 V, 0 C, res low, cap low) | 39.85 | 9.6e-05 | 4570 | 2.25 | 89.7 | 1.7 | 39.85 | 191 | -3.3 / -4.1 | 0 / 0 |
-| ff_cold_lv (ff, 1.35 V, 0 C, res low, cap low) | 39.83 | 0.0001 | 4338 | 2.27 | 89.9 | 2.5 | 39.83 | 191 | -3.3 / -4.1 | 0 / 0 |
-| ss_rc_low (ss, 1.35 V, 0 C, res low, cap low) | 39.84 | 9.6e-05 | 4535 | 2.22 | 89.8 | 3.4 | 39.84 | 132 | -2.6 / -3.6 | 0 / 1.75 |
-| ff_rc_high (ff, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2963 | 2.70 | 89.7 | 1.8 | 39.75 | 115 | -4.5 / -4.6 | 0 / 0 |
+| ff_hot_lv (ff, 1.35 V, 70 C, res low, cap low) | 39.83 | 0.36 | 3387 | 2.16 | 87.2 | 3.4 | 39.69 | 265 | -4.8 / -4.6 | 0 / 28 |
+| ss_hot (ss, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2322 | 1.96 | 86.9 | 3.7 | 39.74 | 307 | -3.2 / -3.8 | 0 / 28 |
+| ff_cold (ff, 1.8 V, 0 C, res low, cap low) | 39.84 | 0.00011 | 3310 | 1.40 | 87.3 | 2.6 | 39.84 | 320 | -3.5 / -4.1 | 0 / 0 |
+| ff_cold_lv (ff, 1.35 V, 0 C, res low, cap low) | 39.83 | 0.0001 | 3176 | 1.42 | 87.5 | 3.7 | 39.83 | 320 | -3.5 / -4.1 | 0 / 0 |
+| ss_rc_low (ss, 1.35 V, 0 C, res low, cap low) | 39.83 | 9.6e-05 | 3276 | 1.41 | 87.5 | 4.9 | 39.83 | 184 | -2.2 / -3.3 | 0 / 0 |
+| ff_rc_high (ff, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2246 | 1.97 | 86.9 | 2.8 | 39.75 | 264 | -3.8 / -4.5 | 0 / 0 |
+| fs_cold_lv (fs, 1.35 V, 0 C) | 39.84 | 0.00013 | 2490 | 1.45 | 87.7 | 3.8 | 39.83 | 234 | -3.1 / -4.1 | 0 / 0 |
+| sf_cold_lv (sf, 1.35 V, 0 C) | 39.84 | 9e-05 | 2536 | 1.44 | 87.5 | 5.5 | 39.84 | 157 | -1.8 / -3.2 | 0 / 0 |
+| sf_hot_lv (sf, 1.35 V, 70 C) | 39.85 | 0.3 | 2740 | 2.04 | 87.0 | 4.8 | 39.71 | 253 | -3.2 / -3.9 | 0 / 27 |
 
 | Corner | ota_ol A0, dB | bias against n phiT ln 8 / Rs, % | pseudo-resistor ratios + / - | vref / vdd | t_hold at 1.35 / 1.8 V, ms |
 |---|---:|---:|---|---:|---|
-| ff_hot_lv | 77.2 | -1.3 | 1478 / 243 | 0.4001 | 1.29 / 0.88 |
-| ss_hot | 84.3 | +0.0 | 1503 / 156 | 0.4001 | 2.37 / 1.51 |
-| ff_cold | 83.4 | +3.3 | 6913 / 2601 | 0.4001 | 1.67 / 0.96 |
-| ff_cold_lv | 81.6 | +0.2 | 6913 / 2685 | 0.4001 | 1.67 / 0.96 |
-| ss_rc_low | 83.0 | -0.4 | 7027 / 2073 | 0.4001 | 2.06 / 1.07 |
-| ff_rc_high | 83.5 | +0.5 | 1478 / 243 | 0.4001 | 1.99 / 1.38 |
+| ff_hot_lv | 81.7 | -3.6 | 1478 / 243 | 0.4001 | 1.29 / 0.88 |
+| ss_hot | 83.6 | -2.2 | 1503 / 156 | 0.4001 | 2.37 / 1.51 |
+| ff_cold | 82.6 | +0.5 | 6913 / 2601 | 0.4001 | 1.67 / 0.96 |
+| ff_cold_lv | 81.7 | -2.6 | 6913 / 2685 | 0.4001 | 1.67 / 0.96 |
+| ss_rc_low | 82.0 | -3.3 | 7027 / 2073 | 0.4001 | 2.06 / 1.08 |
+| ff_rc_high | 83.4 | -1.7 | 1478 / 243 | 0.4001 | 1.99 / 1.38 |
+| fs_cold_lv | 80.9 | -2.1 | 5629 / 6189 | 0.4001 | 2.35 / 1.32 |
+| sf_cold_lv | 82.0 | -4.7 | 7268 / 565 | 0.4001 | 2.39 / 1.29 |
+| sf_hot_lv | 82.8 | -5.2 | 1531 / 57 | 0.4001 | 1.73 / 1.14 |
 <!-- crossings:end -->
 
 Every row's figure stays inside its limit at every crossing. The first table's ready column is
@@ -382,22 +407,31 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
 
 <!-- limits:begin -->
 - The high-pass corner follows the junction leakage of the pseudo-resistors, which halves for about
-  every 6 C. It is 0.36 Hz at ff_hot, 0.0031 Hz at tt and 7.7e-5 Hz at ss_cold (hp_corner row,
-  extracted core). At 0 C a corner that low leaves the recovery from an electrode-offset step to
-  the forward current of the pseudo-resistors, which falls with the voltage across them. After +300
-  mV on elec+ the channel recovers in 132 ms at tt and 2.9 s at ss_cold, and after -300 mV in 3.1 s
-  at tt and not within 30 s at ss_cold (`make estep`, schematic core, recorded runs above). Once
-  the output is back, the common mode of the inputs still sits above vref, so the pseudo-resistors
-  conduct far more than at 0 V and the high-pass corner stays high until it has decayed. The
-  model's record shows this as a loss of about 2 dB on the ECG beat at tt and ff_hot for the rest
-  of its 10 s. A channel that must recover within a second at 0 C needs a fast-reset mode that
-  re-arms the settle hold on overload, and that mode is not built.
+  every 6 C. It is 0.36 Hz at ff_hot, 0.41 Hz at fs_hot, 0.0031 Hz at tt and 7.5e-5 Hz at ss_cold
+  (hp_corner row, extracted core). At 0 C a corner that low leaves the recovery from an
+  electrode-offset step to the forward current of the pseudo-resistors, which falls with the
+  voltage across them. After +300 mV on elec+ the channel recovers in 5.5 s at tt and 4.4 s at
+  ss_cold, after -300 mV on elec+ in 10.4 s at tt and not within 30 s at ss_cold, and after +300
+  mV on elec- in 25.7 s at ss_cold (`make estep`, schematic core, recorded runs above). Much of
+  that time the output is back in range: the common mode of the inputs still sits away from vref,
+  the pseudo-resistors conduct far more than at 0 V, and the high-pass corner stays above 1 Hz
+  until it has decayed, which the recovery measure counts. The model's record shows this as a
+  loss of about 2 dB on the ECG beat at tt, ff_hot and fs_hot for the rest of its 10 s. A channel
+  that must recover within a second at 0 C needs a fast-restore mode that re-arms the settle hold
+  on overload, and that mode is not built.
 - Distortion grows with the output swing because the pseudo-resistor across Cf- sees the whole
   swing and conducts exponentially at its peaks. The thd row holds where it is set (ss_cold, 1.35
-  V, 0.075% at most), but at ff_hot, where that element conducts a hundred times more, a 5 mVpp 100
-  Hz input gives 0.72% on the transistors (`make thd-corners`, extracted core) and 0.75% in the
-  model, and the model passes 1% from 6 mVpp (`make model-linearity`). At tt the two read 0.12% and
-  0.09%, and the model stays within 1% up to 9 mVpp.
+  V, 0.076% at most), but where that element conducts a hundred times more a 5 mVpp 100 Hz input
+  distorts more: 0.72% at ff_hot and 1.13% at fs_hot (1.35 V, 70 C) on the transistors (`make
+  thd-corners`, extracted core), 0.75% and 1.25% in the model, which passes 1% up to 5 and 4 mVpp
+  there (`make model-linearity`). At fs_hot the channel therefore holds 1% only up to about 4 mVpp
+  at 100 Hz, a case the specification does not set. At tt the two read 0.12% and 0.09%, and the
+  model stays within 1% up to 9 mVpp.
+- After en rises at ff_hot and fs_hot the ready figure is 28 to 31 ms (71 ms with a 50 ms ramp),
+  while the power-up copy is ready at once (`make ready`, schematic core). The release itself is
+  clean there (hold_release row, -4.8 and -5.4 mV); in the first windows after the tone starts the
+  fitted gain sits up to 0.5 dB low and its phase up to 4.5 degrees ahead, which the vector test
+  counts.
 - ngspice leaves three things silent, and each figure accounts for them as follows. The noise bench
   adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each, with G
   from copies at the operating point of the channel, shaped by the channel), and the noise row
@@ -407,11 +441,13 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   and with it vref / vdd, does not depend on it because both legs are the same resistor, and only
   the divider current moves (94 nA at ff_hot with the kit's coefficient applied by hand, against 85
   nA simulated, vref_op on the schematic). The power row is set at tt, where the two agree.
-- The model leaves out the input common-mode range of the OTA (0.29 to 0.90 V at tt and 1.35 V,
+- The model leaves out the input common-mode range of the OTA (0.14 to 0.86 V at tt and 1.35 V,
   headroom row's run, extracted core), the leakage and noise of the settle switches, and the second
-  pole of the OTA. It reads the large-step recovery within an order of magnitude of the
-  transistors, not to a percent, while its gain and f_LP match the transistors within 0.02 dB and
-  2.1%.
+  stage's own pole and output impedance. It reads the large-step recovery within an order of
+  magnitude of the transistors, not to a percent. Its gain matches the transistors within 0.02 dB,
+  and its f_LP sits 6 to 7% under theirs: the model's f_LP is its loop's crossing (beta GBW), while
+  the transistors' corner lies that far above their own loop crossing (stab bench, tt: the loop
+  crosses at 2.5 kHz, the ac corner is 2.7 kHz).
 - ngspice transients carry no device noise, so every noise figure of a time record comes from the
   model.
 <!-- limits:end -->
