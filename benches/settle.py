@@ -176,24 +176,19 @@ def read_t0(text, what="--t0"):
         if not os.path.isfile(path):
             raise RecordError(f"{path}: no such file")
         with open(path) as f:
-            content = f.read().strip()
-        try:
-            value = float(content)
-        except ValueError:
-            raise RecordError(f"{path}: not a number: {content!r}")
-        if not math.isfinite(value):
-            raise RecordError(f"{path}: not finite: {content!r}")
-        return value
+            return number(f.read().strip(), path, RecordError)
     return number(text, what)
 
 
-def number(text, what):
+def number(text, what, error=None):
+    """A finite float; a bad one raises error (UsageError for an option's value)."""
+    error = error or UsageError
     try:
         value = float(text)
     except ValueError:
-        raise UsageError(f"{what} is not a number: {text!r}")
+        raise error(f"{what} is not a number: {text!r}")
     if not math.isfinite(value):
-        raise UsageError(f"{what} is not finite: {text!r}")
+        raise error(f"{what} is not finite: {text!r}")
     return value
 
 

@@ -233,35 +233,18 @@ def sweep_path(corner, folder=None, kind="sweep"):
 
 def load_sweep(path):
     """Read a sweep CSV into {(device, w, l, nf): dict of arrays}; fail clearly if unusable."""
-    if not os.path.isfile(path):
-        raise SweepError(f"sweep file {path} is missing: run sizing/gmid_fit.py (without "
-                         "--from-csv) to make it")
-    with open(path, newline="") as f:
-        rd = csv.reader(f)
+    groups = {}
+    for lineno, row in _read_rows(path, COLUMNS, "sweep"):
         try:
-            header = next(rd)
-        except StopIteration:
-            raise SweepError(f"sweep file {path} is empty") from None
-        if [h.strip() for h in header] != COLUMNS:
-            raise SweepError(f"sweep file {path} is garbled: header {header!r}, "
-                             f"expected {COLUMNS!r}")
-        groups = {}
-        for lineno, row in enumerate(rd, start=2):
-            if len(row) != len(COLUMNS):
-                raise SweepError(f"sweep file {path} is garbled at line {lineno}: "
-                                 f"{len(row)} fields, expected {len(COLUMNS)}")
-            try:
-                key = (row[0].strip(), float(row[1]), float(row[2]), int(row[3]))
-                vals = [float(x) for x in row[4:]]
-            except ValueError:
-                raise SweepError(f"sweep file {path} is garbled at line {lineno}: "
-                                 f"{row!r} is not numeric") from None
-            if not all(math.isfinite(v) for v in vals) or key[1] <= 0 or key[2] <= 0:
-                raise SweepError(f"sweep file {path} is garbled at line {lineno}: "
-                                 f"non-finite or non-positive value in {row!r}")
-            groups.setdefault(key, []).append(vals)
-    if not groups:
-        raise SweepError(f"sweep file {path} holds no data rows")
+            key = (row[0].strip(), float(row[1]), float(row[2]), int(row[3]))
+            vals = [float(x) for x in row[4:]]
+        except ValueError:
+            raise SweepError(f"sweep file {path} is garbled at line {lineno}: "
+                             f"{row!r} is not numeric") from None
+        if not all(math.isfinite(v) for v in vals) or key[1] <= 0 or key[2] <= 0:
+            raise SweepError(f"sweep file {path} is garbled at line {lineno}: "
+                             f"non-finite or non-positive value in {row!r}")
+        groups.setdefault(key, []).append(vals)
     out = {}
     for key, vals in groups.items():
         a = np.array(vals)

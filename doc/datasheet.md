@@ -39,15 +39,14 @@ is never gated (60 nA while disabled at tt, the power row's run on the extracted
 held nodes cannot drift and the channel is ready again t_hold after en rises.
 
 While run is low the OTA clamps both pair drains and opens a switch in the source of M7, so that
-the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated
-pwell whose body is vref, which keeps their drains at zero bias and their leakage out of the
-inputs. The OTA runs a 4 uA tail and a 0.5 uA second stage, and the bias loop 0.25 uA in each
-branch. Each device of the input pair (pfet_01v8_lvt, W 1248 L 4) has 4992 um2 of gate, a size set
-by the offset that out shows after the release. The load mirror is nfet_01v8_lvt at W/L 352/10
-with 28 kohm of res_high_po under each source. The low-threshold mirror leaves the pair's drains
-low enough for the kit's fs corner at 1.35 V, and the degeneration divides the power of the
-mirror's noise current by about 8. M6 and the Rz replica carry the same drop, so the pair's two drains sit at
-one voltage.
+the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated pwell
+whose body is vref, which keeps their drains at zero bias and their leakage out of the inputs. The
+OTA runs a 4 uA tail and a 0.5 uA second stage, and the bias loop 0.25 uA in each branch. Each
+device of the input pair (pfet_01v8_lvt, W 1248 L 4) has 4992 um2 of gate, a size set by the offset
+that out shows after the release. The load mirror is nfet_01v8_lvt at W/L 352/10 with 28 kohm of
+res_high_po under each source. The low-threshold mirror leaves the pair's drains low enough for the
+kit's fs corner at 1.35 V, and the degeneration divides the power of the mirror's noise current by
+about 8. M6 and the Rz replica carry the same drop, so the pair's two drains sit at one voltage.
 
 ## Operating conditions
 
