@@ -353,3 +353,30 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    drawn 21 kohm version read -62 to +42 mV. The schematic with the same seeds reads -64 to +60
    mV: the seeds fall on other devices once the drawing changes, and by hand the resistors add
    about 12 mV of sigma to some 30 mV from the pair.
+
+## Redrawing the core, the sizing program and the recorded runs
+
+64. **The redrawn OTA failed DRC four times and once in its own script.** The mirror fingers at a
+   21.2 um pitch came within 0.27 um of the tap columns (diff/tap.3): 21.4 um. The small NMOS row's
+   ring sides sat about 17 um away (LU.2, 16 markers): a tap line across the right ring. The nm
+   gate strip stopped 0.05 um short of the outer finger's drain tie (met1.2): the strip runs over
+   the outer stripes. The via2 onto the Cc sheet sat 0.1 um from a MIM top plate (capm.8): moved
+   1.6 um. A Tcl coordinate written with spaces split `rect`'s arguments: computed first.
+65. **The w 0.69 resistor array failed DRC and LVS at first** (met1.2 at the heads; s3, s4 and s6
+   unmatched). Cause: the pitch taken as 0.96 um, where res_high_po_0p69's generator places its
+   bodies 1.17 um apart, so the head joins landed on the wrong bodies. Fix: a 1.17 um pitch.
+66. **The sizing program, brought to the degenerated mirror.** Its sweep deck stopped on the
+   resistor's parasitic capacitor (models_capacitors.spice had to come before the resistors); its
+   thermal-noise factor, the textbook n/2 to 2n/3, was half of what the kit's tnoimod = 1 gives
+   for the nfets, so gamma is now fitted per device from ngspice's drain noise; its exp bound on
+   the IR drop covered 4 phiT only, and the optimum sat on that edge (now 6 phiT, 7 terms); the
+   gain row left out the rise of rds4 with degeneration (1.9 dB off the built OTA); GBW left out
+   1/(Gm6 R1), about 8% once gm6 is degenerated (the rounded proposal's f_LP read 2356 Hz in
+   ngspice against a met row); and M7's flicker was integrated with the nfet's exponent.
+67. **The ready bench's figures after a late tone** (re-enable copy, 50 ms ramp: the tone starts
+   at 60 ms, 50 ms after the release). The windowed measure failed every window with no input
+   tone, so the figure waited for the tone. Fix: a window with little input tone passes on its
+   mean and on the output following that tone within 0.5 dB of the full one (tests in
+   tests/test_settle.py). The same runs showed a copy that failed its first post script never
+   got its second: signoff runs post lines under `bash -e`, so each script's failure is now
+   caught with `||` and the line still fails at its end.

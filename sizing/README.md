@@ -67,15 +67,16 @@ constraints) and IV (monomial fits).
 
 The built OTA keeps R3 = 29 kohm (gms3 R 2.1), 2 uA a pair device and the pair at L 4, where the
 program's optimum takes 93 kohm, 1.3 uA and L 6 (NEF 3.09 against 3.41 estimated for the built
-sizes, 3.73 on the nef bench's schematic run). The optimum runs the pair's margin at fs_hot down
-to its 100 mV row (107 mV by the exact law); the built sizes leave 141 mV by the same law (162 mV
-on the headroom bench), because the program's gain at fs_hot reads 3 dB high there and the
-extraction and the mismatch samples take the rest. Two rows of the program read over 1 at the
-built sizes. The slew row reads 1.24, 16 V/ms estimated at ss_cold with the channel's bias,
-which is the plan's 16 V/ms budget but not the program's 25% above it (ota_ol gives 22.8 V/ms with
-its ideal bias, about 18 V/ms at the channel's). The matching row reads 1.10, a release offset of
-31.5 mV (1 sigma) at fs_hot against the program's 30 mV; the row hold_release_mismatch holds
-(-90 to +73 mV over its 20 samples, extracted core). `make sizing` prints both.
+sizes, 3.73 on the nef bench's schematic run). The optimum runs the pair's margin at fs_hot down to
+its 100 mV row (107 mV by the exact law); the built sizes leave 141 mV by the same law (162 mV on
+the headroom bench), because the program's gain at fs_hot reads 3 dB high there and the extraction
+and the mismatch samples take the rest. Two rows of the program read over 1 at the built sizes. The
+slew row reads 1.24, 16 V/ms estimated at ss_cold with the channel's bias, which is the 16 V/ms
+budget (ten times the 1.6 V/ms of 0.5 Vpp at 1 kHz) but not the program's 25% above it (ota_ol
+gives 22.8 V/ms with its ideal bias, about 18 V/ms at the channel's). The matching row reads 1.10,
+a release offset of 31.5 mV (1 sigma) at fs_hot against the program's 30 mV; the row
+hold_release_mismatch holds (-90 to +73 mV over its 20 samples, extracted core). `make sizing`
+prints both.
 
 Known limits of the model: the OTA's own unity crossing and phase (f_u, pm_ol) are poorly
 predicted above the mirror doublet; only the channel's loop (crossing at f_LP) is sized. VA is
