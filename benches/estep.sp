@@ -20,16 +20,19 @@ Ven2 elecn en0 dc {vcm} sin({vcm} 0.5m 20 0 0 180)
 Vsn en0 0 dc 0 pwl(0 0 0.1 0 0.10001 {stepn})
 Rsp elecp inp 10k
 Rsn elecn inn 10k
-Xch inp inn out vref en vdd 0 sbp_channel
+Xch inp inn out vref ovl en vdd 0 sbp_channel
 Cadc out 0 1p
-.save v(out) v(vref) v(elecp) v(elecn) v(ep0) v(en0)
-.tran 0.5m {trec} 0 0.5m
+.save v(out) v(vref) v(elecp) v(elecn) v(ep0) v(en0) v(ovl) v(xch.enc) v(vdd)
+* The step is held at 20 us: across a restore's release a 0.5 ms step let the kit's behavioural
+* res_xhigh_po divider converge to a false solution (vref at 3.8 V, one node at -3e6 V).
+.tran 0.5m {trec} 0 20u
 .control
 run
-linearize v(out) v(vref) v(elecp) v(elecn) v(ep0) v(en0)
+linearize v(out) v(vref) v(elecp) v(elecn) v(ep0) v(en0) v(xch.enc) v(vdd)
 let x = v(out) - v(vref)
 let vin = v(elecp) - v(ep0) - v(elecn) + v(en0) - 0.3
 set wr_singlescale
-wrdata estep_wave.txt x vin
+let enc_on = v(xch.enc)/v(vdd)
+wrdata estep_wave.txt x vin enc_on
 .endc
 .end

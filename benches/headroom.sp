@@ -14,7 +14,7 @@ Rsp elecp inp 10k
 Rsn elecn inn 10k
 * the channel as its two halves, so that the core's inner nets are probed by its own instance
 Xcore xp xn out vbp en enc vdd 0 sbp_core
-Xfe inp inn xp xn out vref enc en vdd 0 sbp_frontend
+Xfe inp inn xp xn out vref enc en vbp ovl vdd 0 sbp_frontend
 Cadc out 0 1p
 
 * replica nodes

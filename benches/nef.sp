@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vcm inn 0 dc {vcm}
 Vsig inp inn dc 0.3 ac 1
-Xch inp inn out vref en vdd 0 sbp_channel
+Xch inp inn out vref ovl en vdd 0 sbp_channel
 Cadc out 0 1p
 Btemp ntemp 0 v = temper
 .control

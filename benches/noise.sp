@@ -10,7 +10,7 @@ Vcm elecn 0 dc {vcm}
 Vsig elecp elecn dc 0.3 ac 1
 Rsp elecp inp 10k
 Rsn elecn inn 10k
-Xch inp inn out vref en vdd 0 sbp_channel
+Xch inp inn out vref ovl en vdd 0 sbp_channel
 Cadc out 0 1p
 Btemp ntemp 0 v = temper
 

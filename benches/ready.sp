@@ -19,14 +19,14 @@ Ven2 elecn 0 dc {vcm} sin({vcm} 0.5m 20 {tone_t0} 0 180)
 Vddu vddu 0 pwl(0 0 {tramp} {vdd})
 Rspu elecp inpu 10k
 Rsnu elecn innu 10k
-Xup inpu innu outu vrefu vddu vddu 0 sbp_channel
+Xup inpu innu outu vrefu ovlu vddu vddu 0 sbp_channel
 Cadcu outu 0 1p
 * en: supply on, en low in the operating point, rising at 10 ms
 Vdde vdde 0 {vdd}
 Vene ene 0 pwl(0 0 10m 0 10.01m {vdd})
 Rspe elecp inpe 10k
 Rsne elecn inne 10k
-Xen inpe inne oute vrefe ene vdde 0 sbp_channel
+Xen inpe inne oute vrefe ovle ene vdde 0 sbp_channel
 Cadce oute 0 1p
 .save v(outu) v(vrefu) v(oute) v(vrefe) v(elecp) v(elecn) v(xup.enc) v(xen.enc) v(vddu) v(vdde)
 .options trtol=1

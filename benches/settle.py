@@ -16,9 +16,13 @@ MIN_WINDOWS = 5
 MIN_SAMPLES = 8
 # input tone under this share of the largest window's: no tone
 TONE_FLOOR = 0.1
+# run (the core's second-stage enable) as a share of vdd: high above this
+RUN_HIGH = 0.5
 
 USAGE = ("usage: settle.py FILE --t0 SECONDS|@FILE [--vin-ref SECONDS|@FILE] [--until SECONDS]\n"
-         "                 [--gain 100] [--offset-mv 50] [--window 0.05] [--freq 20] [--name t_ready]")
+         "                 [--gain 100] [--offset-mv 50] [--window 0.05] [--freq 20] [--amplitude]\n"
+         "                 [--name t_ready]\n"
+         "  --amplitude judges the tone's amplitude alone, not its phase")
 
 
 class RecordError(Exception):
@@ -30,7 +34,8 @@ class UsageError(Exception):
 
 
 def read_record(path):
-    """Rows of time, out - vref, vin; lines starting with '#' are comments."""
+    """Rows of time, out - vref, vin and, in a fourth column of every row or of none, run as a
+    share of vdd; lines starting with '#' are comments."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such file")
     rows = []
@@ -41,8 +46,9 @@ def read_record(path):
             parts = line.split()
             if not parts:
                 continue
-            if len(parts) != 3:
-                raise RecordError(f"{path}:{n}: expected time, out - vref, vin; got {line.strip()!r}")
+            if len(parts) not in (3, 4) or (rows and len(parts) != len(rows[0])):
+                raise RecordError(f"{path}:{n}: expected time, out - vref, vin and run in every row"
+                                  f" or in none; got {line.strip()!r}")
             try:
                 row = tuple(float(p) for p in parts)
             except ValueError:
@@ -66,11 +72,13 @@ def vin_at(rows, t):
 
 
 # In each window the output and the input are fitted by least squares as
-#     y = m + a sin(2 pi f t) + b cos(2 pi f t)
+#     y = m + a sin(2 pi f t) + b cos(2 pi f t) + s (t - t_c)
+# with t_c the window's centre, so m is the mean there
 # and the tone taken as the phasor a + j b. A window passes when, with G the gain,
 #     |20 log10 |z_out / (G z_in)|| <= 0.5 dB        amplitude
 #     |arg(z_out / (G z_in))| <= 3.40 degrees         phase (PHASE_TOL)
 #     |m_out - G m_in| <= offset_mv                    mean
+# With --amplitude the phase is not judged.
 # A window whose input tone is under a tenth of the largest window's (before a tone starts)
 # passes on its mean and on |z_out - G z_in| <= (10^(0.5/20) - 1) G times the largest input
 # tone: the output follows what little tone there is within 0.5 dB of the full one. The figure is the start of the first window
@@ -96,7 +104,7 @@ class Window:
     def mean_error(self, gain):
         return self.out_mean - gain * self.in_mean
 
-    def passes(self, gain, offset_mv, tone_floor, tone_max):
+    def passes(self, gain, offset_mv, tone_floor, tone_max, phase=True):
         if abs(self.mean_error(gain)) > offset_mv * 1e-3:
             return False
         if abs(self.in_tone) < tone_floor:
@@ -104,7 +112,7 @@ class Window:
             error = abs(self.out_tone - gain * self.in_tone)
             return error <= (10 ** (GAIN_TOL_DB / 20) - 1) * abs(gain) * tone_max
         return (abs(self.gain_error_db(gain)) <= GAIN_TOL_DB
-                and abs(self.phase_error(gain)) <= PHASE_TOL)
+                and (not phase or abs(self.phase_error(gain)) <= PHASE_TOL))
 
     def describe(self, gain):
         return (f"window at {self.start:.4g} s: gain {self.gain_error_db(gain):+.2f} dB,"
@@ -136,31 +144,58 @@ def fit_windows(rows, t0, window=0.05, freq=20.0, until=None, vin_ref=None):
         if hi - lo < MIN_SAMPLES:
             raise RecordError(f"the window at {start:g} s holds {hi - lo} samples, too few to fit a tone")
         tw = t[lo:hi]
-        basis = np.column_stack([np.ones_like(tw), np.sin(w * tw), np.cos(w * tw)])
+        # a drifting mean (a slope about the window's centre) is fitted apart, so that it does
+        # not leak into the tone's phase and amplitude
+        basis = np.column_stack([np.ones_like(tw), np.sin(w * tw), np.cos(w * tw),
+                                 tw - (start + window / 2)])
         coef = np.linalg.lstsq(basis, np.column_stack([out[lo:hi], vin[lo:hi]]), rcond=None)[0]
         windows.append(Window(start, coef[0, 0], complex(coef[1, 0], coef[2, 0]),
                               coef[0, 1], complex(coef[1, 1], coef[2, 1])))
     return windows
 
 
-def judge(rows, t0, gain=100.0, offset_mv=50.0, window=0.05, until=None, vin_ref=None, freq=20.0):
-    """The figure in seconds (None if the last window fails) and the last window."""
+def last_release(rows, t0, until=None):
+    """With a run column: the last time after t0 that run rose through half of vdd (t0 if it never
+    did), or None when run is low at the record's end."""
+    if until is not None:
+        rows = [r for r in rows if r[0] <= until]
+    runs = [(r[0], r[3] >= RUN_HIGH) for r in rows if r[0] >= t0]
+    if not runs or not runs[-1][1]:
+        return None
+    t = t0
+    for (ta, a), (tb, b) in zip(runs, runs[1:]):
+        if b and not a:
+            t = tb
+    return t
+
+
+def judge(rows, t0, gain=100.0, offset_mv=50.0, window=0.05, until=None, vin_ref=None, freq=20.0,
+          phase=True):
+    """The figure in seconds (None if the last window fails, or run is low at the end) and the
+    last window. With a run column the figure is at least the time from t0 to the last release:
+    a 50 ms window can pass across a restore of a few ms."""
     windows = fit_windows(rows, t0, window, freq, until, vin_ref)
     tone_max = max(abs(x.in_tone) for x in windows)
     if tone_max == 0:
         raise RecordError("no input tone after t0: the gain cannot be judged")
-    passing = [x.passes(gain, offset_mv, TONE_FLOOR * tone_max, tone_max) for x in windows]
+    passing = [x.passes(gain, offset_mv, TONE_FLOOR * tone_max, tone_max, phase) for x in windows]
     if not passing[-1]:
         return None, windows[-1]
     first = len(passing)
     while first > 0 and passing[first - 1]:
         first -= 1
+    if len(rows[0]) == 4:
+        released = last_release(rows, t0, until)
+        if released is None:
+            return None, windows[-1]
+        return max(first * STEP, released - t0), windows[-1]
     return first * STEP, windows[-1]
 
 
-def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.05, until=None, vin_ref=None, freq=20.0):
+def ready_time(rows, t0, gain=100.0, offset_mv=50.0, window=0.05, until=None, vin_ref=None, freq=20.0,
+               phase=True):
     """Seconds from t0 to the start of the final run of passing windows; None if the last fails."""
-    return judge(rows, t0, gain, offset_mv, window, until, vin_ref, freq)[0]
+    return judge(rows, t0, gain, offset_mv, window, until, vin_ref, freq, phase)[0]
 
 
 def locate(path):
@@ -197,13 +232,16 @@ def main(argv):
     opts = {"--t0": None, "--until": None, "--vin-ref": None, "--name": "t_ready", "--gain": "100",
             "--offset-mv": "50", "--window": "0.05", "--freq": "20"}
     path = None
+    phase = True
     try:
         while args:
             a = args.pop(0)
             if a in ("-h", "--help"):
                 print(USAGE)
                 return 0
-            if a in opts:
+            if a == "--amplitude":
+                phase = False
+            elif a in opts:
                 if not args:
                     raise UsageError(f"{a} needs a value")
                 opts[a] = args.pop(0)
@@ -230,7 +268,7 @@ def main(argv):
         t0 = read_t0(opts["--t0"])
         vin_ref = None if opts["--vin-ref"] is None else read_t0(opts["--vin-ref"], "--vin-ref")
         rows = read_record(path)
-        t, last = judge(rows, t0, gain, offset_mv, window, until, vin_ref, freq)
+        t, last = judge(rows, t0, gain, offset_mv, window, until, vin_ref, freq, phase)
     except UsageError as e:
         print(f"settle.py: {e}\n{USAGE}", file=sys.stderr)
         return 2
@@ -238,8 +276,9 @@ def main(argv):
         print(f"settle.py: {e}", file=sys.stderr)
         return 1
     if t is None:
-        print(f"settle.py: {path}: not ready at the end of the record; last {last.describe(gain)}",
-              file=sys.stderr)
+        held = len(rows[0]) == 4 and rows[-1][3] < RUN_HIGH
+        print(f"settle.py: {path}: not ready at the end of the record; "
+              + ("run is low (held)" if held else f"last {last.describe(gain)}"), file=sys.stderr)
         return 1
     print(f"{opts['--name']}_ms = {t * 1e3:.6g}")
     return 0

@@ -16,7 +16,7 @@ Ven2 elecn 0 dc {vcm}
 Rsp elecp inp 10k
 Rsn elecn inn 10k
 Xcore xp xn oc vbp en enc vdd 0 sbp_core
-Xfe inp inn xp xn out vref enc en vdd 0 sbp_frontend
+Xfe inp inn xp xn out vref enc en vbp ovl vdd 0 sbp_frontend
 vi oc out dc 0 ac 1
 ii 0 oc dc 0 ac 0
 Cadc out 0 1p

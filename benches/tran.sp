@@ -12,7 +12,7 @@ Vep elecp 0 dc {vcm + 0.3} sin({vcm + 0.3} 0.5m 20 0 0 0)
 Ven2 elecn 0 dc {vcm} sin({vcm} 0.5m 20 0 0 180)
 Rsp elecp inp 10k
 Rsn elecn inn 10k
-Xch inp inn out vref en vdd 0 sbp_channel
+Xch inp inn out vref ovl en vdd 0 sbp_channel
 Cadc out 0 1p
 .save v(out) v(vref)
 .control

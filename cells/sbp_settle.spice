@@ -1,5 +1,5 @@
 * sbp_settle: settle switches and power-up sequencing of the skybiopot channel
-.subckt sbp_settle xp xn out vref en enc vdd vss
+.subckt sbp_settle xp xn out vref en enc vbp ovl vdd vss
 * switches: gate = hold (vdd while holding, vss after)
 * S1, S2, S3 sit in one isolated pwell (deep nwell on vdd) whose body is vref, so that the n+ drains
 * on xp and xn are at zero bias: a body on vss leaked ~50 fA per drain at ff_hot into the
@@ -89,7 +89,76 @@ XMn4 nh dn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2
 * enc drives the OTA's second-stage enable (run)
 XMc1 enc hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMc2 enc hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vref boost
+* While the hold times, a res_high_po divider 2:3 of 1 Mohm (the ratio of sbp_vref's) stands beside
+* sbp_vref's 7 Mohm, so vref and the held nodes settle in tens of us: a restore dumps up to 56 pF x
+* 0.26 V into vref, and through sbp_vref alone (0.74 ms on 124 pF) a 1 ms hold at ff_hot released
+* xp and xn 55 mV above vref, where the pseudo-resistors conduct several times more: the 20 Hz gain
+* read -0.5 dB and 7 degrees for 30 ms. 1.35 to 1.8 uA, only while timing.
+XMbn1 bt hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XMbn2 bt en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XMbn3 bt hold bn vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XMbn4 bn en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+* Mbp: top switch, gate bt = nand(hold, en); Mbs1, Mbs2: bottom switches on hold and en. At W 4
+* their kohms move the ratio by a few mV
+XMbp b0 bt vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRb5 b0 b1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRb4 b1 b2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRb3 b2 vref vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRb2 vref b3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRb1 b3 b4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XMbs1 b4 hold b5 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMbs2 b5 en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* fast restore
+* The detector runs only while enc is high and its count restarts with every hold: during a hold the
+* OTA clamps its first stage, which a detector on the core's nodes would take for an overload.
+Xdet xp xn vbp enc det vdd vss sbp_ovldet
+* restart: det's rising edge, through Crs, turns Mrst on and pulls tc to vss (Mfb's 1 uA gives way),
+* so the hold starts again; Mrp ends the pulse once the hold has begun. A DC path from det to tc
+* closed the loop det, tc, hold, det, and Newton never converged in the channel's operating point.
+XCrs rsp det sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XMrp rsp hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrst tc rsp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* restore flag
+* f is set by det, kept on Cf through the restore's hold, and cleared at its release (clr: hold low
+* with no detection), while en is low and while vdd rises. A dynamic node, not a latch: a NOR latch
+* left free through the power-up hold flipped to "set" in ngspice at a 0.2 ms step.
+XMr1 clr1 hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XMr2 clr det clr1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XMr3 clr hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMr4 clr det vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt1n detn det vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2n detn det vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMf1 f detn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMf2 f clr vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMf3 f enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMf4 f g vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cf: 0.2 pF MIM (10 x 10 um): the junctions' fA move f by mV over a 3.3 ms hold
+XCf f vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* ovl buffer: drives the pin
+XMv1 fb f vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMv2 fb f vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMv3 ovl fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XMv4 ovl fb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire estimates
+Cw_det det vss 5f $ wire estimate
+Cw_bt bt vss 5f $ wire estimate
+Cw_bn bn vss 5f $ wire estimate
+Cw_b0 b0 vss 5f $ wire estimate
+Cw_b1 b1 vss 5f $ wire estimate
+Cw_b2 b2 vss 5f $ wire estimate
+Cw_b3 b3 vss 5f $ wire estimate
+Cw_b4 b4 vss 5f $ wire estimate
+Cw_b5 b5 vss 5f $ wire estimate
+Cw_rsp rsp vss 5f $ wire estimate
+Cw_clr1 clr1 vss 5f $ wire estimate
+Cw_clr clr vss 5f $ wire estimate
+Cw_detn detn vss 5f $ wire estimate
+Cw_f f vss 5f $ wire estimate
+Cw_fb fb vss 5f $ wire estimate
 Cw_hold hold vss 5f $ wire estimate
 Cw_enb enb vss 5f $ wire estimate
 Cw_vt vt vss 5f $ wire estimate

@@ -277,3 +277,78 @@ def test_script_usage_errors(tmp_path, args):
 
 if __name__ == "__main__":
     write_held_case()
+
+
+def with_run(r, low_from=None, low_to=None, hold=0.0):
+    """A fourth column, run: 1, or 0 from low_from to low_to with out - vref held at hold there."""
+    out = []
+    for t, x, v in r:
+        low = low_from is not None and low_from <= t < low_to
+        out.append((t, hold if low else x, v, 0.0 if low else 1.0))
+    return out
+
+
+def write4(tmp_path, r, name="wave4.txt"):
+    p = tmp_path / name
+    p.write_text("".join(f"{a:.9e} {b:.9e} {c:.9e} {d:.3f}\n" for a, b, c, d in r))
+    return p
+
+
+def test_run_column_high_throughout_changes_nothing():
+    r = rows(tau=0.2, offset0=0.5)
+    assert settle.ready_time(with_run(r), 0.2) == settle.ready_time(r, 0.2)
+
+
+def test_restore_inside_a_passing_window_counts_to_its_release():
+    # a 4.5 ms hold at vref right after t0: windows that hold part of it pass, so the windows
+    # alone read less than the hold; with run the figure is the release, 4.5 ms after t0
+    r = with_run(rows(), 0.2, 0.2045)
+    assert settle.ready_time([x[:3] for x in r], 0.2) < 0.0045
+    assert settle.ready_time(r, 0.2) == pytest.approx(0.0045, abs=1e-9)
+    # a later release counts the later one; one before t0 does not count
+    r = with_run(rows(), 0.2, 0.2125)
+    assert settle.ready_time(r, 0.2) == pytest.approx(0.0125, abs=1e-9)
+    r = with_run(rows(), 0.15, 0.19)
+    assert settle.ready_time(r, 0.2) == 0.0
+
+
+def test_run_low_at_the_end_fails(tmp_path):
+    r = with_run(rows(), 1.2, 2.0)
+    assert settle.ready_time(r, 0.2) is None
+    done = run(write4(tmp_path, r), "--t0", "0.2")
+    assert done.returncode == 1 and "run is low" in done.stderr
+
+
+def test_mixed_column_counts_fail(tmp_path):
+    r = with_run(rows())
+    p = tmp_path / "mixed.txt"
+    lines = [f"{a:.9e} {b:.9e} {c:.9e} {d:.3f}\n" for a, b, c, d in r]
+    lines[10] = " ".join(lines[10].split()[:3]) + "\n"
+    p.write_text("".join(lines))
+    with pytest.raises(settle.RecordError):
+        settle.read_record(str(p))
+    assert run(p, "--t0", "0.2").returncode == 1
+
+
+def test_drifting_mean_leaves_the_tone_alone():
+    # the mean ramps by 0.5 V/s (25 mV across a window), -25 to +25 mV at the windows' centres:
+    # fitted apart from the tone, it moves neither the tone's phase nor its amplitude
+    r = [(t, x + 0.5 * (t - 0.425), v) for t, x, v in rows(t_end=0.8)]
+    assert settle.ready_time(r, 0.35, until=0.5) == 0.0
+    for w in settle.fit_windows(r, 0.35, until=0.5):
+        assert abs(math.degrees(w.phase_error(100.0))) < 0.01
+        assert w.gain_error_db(100.0) == pytest.approx(0.0, abs=0.001)
+        assert w.mean_error(100.0) == pytest.approx(0.5 * (w.start + 0.025 - 0.425), abs=1e-4)
+
+
+def test_amplitude_alone_passes_a_phase_error(tmp_path):
+    # 10 degrees of phase at the right amplitude: the vector judge fails every window, the
+    # amplitude judge passes at once; 1 dB of amplitude fails both
+    r = rows(phase_deg=10.0)
+    assert settle.ready_time(r, 0.2) is None
+    assert settle.ready_time(r, 0.2, phase=False) == 0.0
+    assert settle.ready_time(rows(gain=100 * 10 ** (-1 / 20)), 0.2, phase=False) is None
+    p = write(tmp_path, r)
+    assert run(p, "--t0", "0.2").returncode == 1
+    done = run(p, "--t0", "0.2", "--amplitude", "--name", "t_rec")
+    assert done.returncode == 0 and done.stdout.strip() == "t_rec_ms = 0"

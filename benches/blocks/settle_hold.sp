@@ -21,7 +21,7 @@ Cinn xn sn 50p
 Cfn xn out 0.5p
 Cout out 0 1.5p
 Xcore xp xn out vbp en enc vdd 0 sbp_core
-Xs xp xn out vref en enc vdds 0 sbp_settle
+Xs xp xn out vref en enc vbp ovl vdds 0 sbp_settle
 
 .control
 tran 2u 14m 0 2u

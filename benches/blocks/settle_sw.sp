@@ -3,14 +3,14 @@ settle_sw: sbp_settle's switches: on-resistance, off leakage and static current 
 * Xlk: en high, after its hold in the operating point, every terminal at 0.4 vdd: its xp current
 * is S1's off leakage (i_leak_fa), its supply current the static draw after the hold (i_static_na).
 Vdr vdr 0 {vdd}
-Xr rxp rxn rout rvr 0 renc vdr 0 sbp_settle
+Xr rxp rxn rout rvr 0 renc vdr rovl vdr 0 sbp_settle
 Vrv rvr 0 dc {0.4*vdd} pwl(0 {0.4*vdd} 50u {0.4*vdd} 50.1u {0.4*vdd + 0.01})
 Crxp rxp 0 51p
 Crxn rxn 0 51p
 Crout rout 0 1.5p
 
 Vdlk vdlk 0 {vdd}
-Xlk lxp lxn lout lvr vdlk lenc vdlk 0 sbp_settle
+Xlk lxp lxn lout lvr vdlk lenc vdlk lovl vdlk 0 sbp_settle
 Vlxp lxp 0 {0.4*vdd}
 Vlxn lxn 0 {0.4*vdd}
 Vlo lout 0 {0.4*vdd}
