@@ -66,7 +66,7 @@ prsweep:
 
 # The block benches at every corner.
 blocks: $(LAYOUT_GDS)
-	@{ for b in ota_ol bias_op bias_start settle_hold settle_sw pr_dc vref_op vref_xhigh; do for c in $(CORNERS); do \
+	@{ for b in ota_ol bias_op bias_start settle_hold settle_det settle_sw pr_dc vref_op vref_xhigh; do for c in $(CORNERS); do \
 	  echo "signoff sim $(CONFIG) $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c"; done; done; \
 	  for c in $(CORNERS); do echo "signoff sim signoff/sbp_core.toml core_ol --corner $$c --out build/signoff/core_ol.$$c"; done; } | $(RUN_ALL)
 
@@ -76,11 +76,13 @@ headroom: cells/sbp_channel.spice $(LAYOUT_GDS)
 
 # The long records below run on the schematic core (--schematic): the extracted core makes a
 # 0.5 to 30 s transient about ten times slower. A run that does not recover is recorded, not fatal.
-# +-300 mV steps on each electrode at every corner and at ff, 1.35 V: recovery time.
+# +-300 mV steps on each electrode at every corner and at ff, 1.35 V: recovery time over a 1 s
+# record (the restore rows run 0.3 s on the extracted core). The other electrode's step is set to 0
+# so that the two rows' sweeps fold into one run.
 estep: cells/sbp_channel.spice
-	@for c in $(CORNERS) ff_hot:vdd=1.35; do for s in stepp=0.3 stepp=-0.3 stepn=0.3 stepn=-0.3; do \
+	@for c in $(CORNERS) ff_hot:vdd=1.35; do for s in stepp=0.3:stepn=0 stepp=-0.3:stepn=0 stepn=0.3:stepp=0 stepn=-0.3:stepp=0; do \
 	  k=$${c%%:*}; a=""; [ "$$c" != "$$k" ] && a="--at $${c#*:}"; \
-	  echo "signoff sim $(CONFIG) estep --corner $$k --samples 0 --schematic --at $$s $$a --out build/signoff/estep.$$c.$$s"; \
+	  echo "signoff sim $(CONFIG) estep --corner $$k --samples 0 --schematic --at $${s%%:*} --at $${s#*:} --at trec=1 $$a --out build/signoff/estep.$$c.$${s%%:*}"; \
 	done; done | $(RUN_ALL) || echo "estep: the runs listed above failed or did not recover"
 
 # Ready time after 10 us, 10 ms and 50 ms supply ramps and after en rising, every corner; and over

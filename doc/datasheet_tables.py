@@ -201,6 +201,12 @@ BLOCK_ROWS = [
     ("psrr: a noise current into vref that reaches the input, %", "psrr", "ref_in_pct", ".3f"),
     ("settle_hold: t_hold at 1.35 V, ms", "settle_hold", "t_hold_ms", ".2f", 1.0, "_vdd_1.35"),
     ("settle_hold: t_hold at 1.8 V, ms", "settle_hold", "t_hold_ms", ".2f", 1.0, "_vdd_1.8"),
+    ("settle_det: restore threshold, xp above xn, mV", "settle_det", "det_th_pos_mv", ".1f"),
+    ("settle_det: restore threshold, xn above xp, mV", "settle_det", "det_th_neg_mv", ".1f"),
+    ("settle_det: persistence t_det, 260 mV error, us", "settle_det", "t_det_neg_ms", ".0f", 1e3),
+    ("settle_det: detector current while running, nA", "settle_det", "i_det_na", ".1f"),
+    ("settle_det: detector current while held, nA", "settle_det", "i_det_off_na", ".3f"),
+    ("settle_det: detector capacitance on xp, fF", "settle_det", "cin_det_ff", ".1f"),
     ("settle_sw: switch on-resistance, kohm", "settle_sw", "ron_on_kohm", ".0f"),
     ("settle_sw: static current after the hold, nA", "settle_sw", "i_static_na", ".2g"),
     ("vref_xhigh: res_xhigh_po noise as % of 4kTR", "vref_xhigh", "xh_noise_pct", ".3f"),
@@ -273,9 +279,12 @@ def records_table(sim):
     steps = ["stepp=0.3", "stepp=-0.3", "stepn=0.3", "stepn=-0.3"]
 
     def recovery(folder):
+        # t_rec_ms, or none when its judge found the record's end not ready (the vector judge that
+        # follows it may say so too, and is not this figure)
         post = run_logs(folder, "post.log")
-        if "not ready at the end of the record" in post.read_text():
-            return "none in 30 s"
+        text = post.read_text()
+        if "t_rec_ms = " not in text and "not ready at the end of the record" in text:
+            return "none in 1 s"
         return ms(figures(post, ["t_rec_ms"])["t_rec_ms"])
 
     thd = {c: figures(run_logs(sim / f"thd.{c}", "post.log"), ["thd_pct"])["thd_pct"] for c in ("tt", "ff_hot", "fs_hot")}
@@ -286,7 +295,7 @@ def records_table(sim):
     out.append(f"| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | {thd['tt']:.3f} "
                f"| {min(row):.3f} to {max(row):.3f} (the thd row, 20 samples) | {thd['ff_hot']:.3f} "
                f"| {thd['fs_hot']:.3f} |")
-    label = "estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms"
+    label = "estep (1 s record): recovery after +0.3 / -0.3 V on elec+, then on elec-, ms"
     out.append(f"| {label} | " + " | ".join(" / ".join(recovery(sim / f"estep.{c}.{st}") for st in steps)
                                            for c in CORNERS) + " |")
     out.append("| estep: the same at 1.35 V, ms | - | - | "

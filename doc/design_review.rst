@@ -154,25 +154,37 @@ rows run ``signoff run``).
      - A restore detector enabled by en and sensing n1 sees the hold's own clamp (n1 at vss through
        the hold), which is also what a high-side overload looks like, and restarts the hold for ever.
      - serious
-     - Not built yet: it belongs to the fast-restore mode. The measure the mode will be judged by
-       (finding 17) is mended.
-     - None yet (the fast-restore mode is listed in signoff/pending as estep_recovery).
+     - The detector sbp_ovldet senses \|xp - xn\|, runs only while run (enc) is high and has its
+       count reset while held, so the hold's clamp never counts. Its restart reaches the hold timer
+       through an edge pulse that ends once the hold begins.
+     - The ready bench with the detector fitted (``make ready``, every corner, supply ramps and en
+       rising), whose record would not end if the hold restarted for ever, and the rows
+       restore_elecp and restore_elecn (run high at the end of each record).
    * - 16
      - At 1.35 V a downward R wave above about 3.2 mV clips the output for about 30 ms with the loop
        open, so a detector on the output level or on n1 restores on every beat. A 100 Hz tone cannot
        show it.
      - serious
-     - Not built yet: it belongs to the fast-restore mode, which must sense the input error.
-     - None yet.
+     - The detector senses the input error with a threshold of 45 to 53 mV each way over the corners
+       (settle_det, sigma about 7 mV over mismatch), where a clipped 5 mV R wave leaves about 2 mV,
+       with no DC path and about 10 fF on xp and on xn.
+     - Rows norestore (the McSharry beat with 3 and 5 mV R waves of either polarity and 0.5 mV of 0.3
+       Hz wander, 1.35 V, every corner) and norestore_mismatch (the same over 20 samples at tt); the
+       datasheet's largest unclipped R wave.
    * - 17
      - The recovery measure of estep (a 250 mV band around a 2 mVpp tone) passed a channel held at
        vref, and the steps that were run left out +300 mV on elec+.
      - serious
-     - ``benches/settle.py`` fits the 20 Hz tone and the mean in sliding 50 ms windows and asks the
-       gain within 0.5 dB as a vector and the mean within the bound (100 mV for estep, 50 mV for
-       ready). ``make estep`` runs all four +-300 mV steps at every corner and at ff, 1.35 V.
+     - ``benches/settle.py`` fits the 20 Hz tone, the mean and its slope in sliding 50 ms windows and
+       asks the gain within 0.5 dB (as a vector for ready, the amplitude for the restore rows) and
+       the mean within the bound (100 mV for estep, 50 mV for ready). The estep record carries run:
+       the figure counts at least to the last release, and run must be high at the end. The restore
+       rows run all four +-300 mV steps at every corner on the extracted core, and ``make estep`` at
+       every corner and at ff, 1.35 V.
      - tests/test_settle.py (with the held record ``tests/cases/estep_held_at_vref.txt``, which must
-       fail), ``make estep`` and ``make ready``.
+       fail, and records whose run column is low at the end or holds a restore), rows restore_elecp
+       and restore_elecn with the planted fault ``tests/faults/restart_on_flag.patch``, ``make
+       estep`` and ``make ready``.
    * - 18
      - A fourfold cut of the mirror's noise power by degeneration needs gm R >= 1.5, a 69 to 79 mV
        drop against 14.5 mV of slack at ff, 1.35 V; a strong-inversion mirror raises Vgs3 by 0.2 V.

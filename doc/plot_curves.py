@@ -19,6 +19,9 @@ CORNERS = [("tt", "tt: 1.5 V, 27 C"), ("ss_cold", "ss_cold: 1.35 V, 0 C"), ("ff_
            ("fs_hot", "fs_hot: 1.35 V, 70 C")]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_hot": "tab:orange"}
 STEP_TIME = 3.0          # s, tb_record's T_STEP
+RESTORE_RUN = "tt_stepp_-0.3_trec_0.3"   # the estep run of the timing diagram: -300 mV on elec+
+RESTORE_STEP = 0.1       # s, estep's step
+RESTORE_SPAN = (-0.002, 0.008)           # s around the step
 STEP_SIZE = 0.3          # V, tb_record's V_STEP
 FIGSIZE = (6.4, 4.0)     # in, 640 x 400 px
 DPI = 100
@@ -92,6 +95,18 @@ def read_record(path):
     return t, data[:, 1], data[:, 2], data[:, 3]
 
 
+def read_restore(folder):
+    """Time s, out - vref V, run and ovl (shares of vdd) of an estep run folder."""
+    wave_path = os.path.join(folder, "estep_wave.txt")
+    ovl_path = os.path.join(folder, "estep_ovl.txt")
+    wave = read_table(wave_path, 4)
+    ovl = read_table(ovl_path, 2)
+    t = increasing(wave_path, wave[:, 0], "time")
+    if ovl.shape[0] != wave.shape[0] or not np.allclose(ovl[:, 0], t):
+        raise CurveError(f"{ovl_path}: its times are not those of {wave_path}")
+    return t, wave[:, 1], wave[:, 3], ovl[:, 1]
+
+
 def core_netlist(folder):
     """Which sbp_core a run used, from the first lines of its cells.spice."""
     path = os.path.join(folder, "cells.spice")
@@ -130,6 +145,9 @@ def read_all(folders):
     for corner, path in corner_files(folders["psrr"], "psrr_response.txt").items():
         data["psrr"][corner] = read_psrr(path)
     data["model"] = read_record(os.path.join(folders["model"], "tt", "record.txt"))
+    restore = os.path.join(folders["estep"], RESTORE_RUN)
+    data["restore"] = read_restore(restore)
+    data["netlist"]["estep"] = core_netlist(restore)
     for bench in ("ac", "noise", "psrr"):
         data["netlist"][bench] = bench_netlist(folders[bench])
     return data
@@ -220,17 +238,40 @@ def plot_record(record, path):
     save(fig, path)
 
 
+def plot_restore(restore, netlist, path):
+    t, x, run, ovl = restore
+    keep = (t >= RESTORE_STEP + RESTORE_SPAN[0]) & (t <= RESTORE_STEP + RESTORE_SPAN[1])
+    ms = (t[keep] - RESTORE_STEP) * 1e3
+    fig, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=FIGSIZE,
+                                              gridspec_kw={"height_ratios": [3, 1, 1]})
+    top.plot(ms, x[keep], color="tab:blue", linewidth=1)
+    top.set_title(f"Fast restore, tt: -300 mV step on elec+ at 0 ms ({netlist})", fontsize=10)
+    top.set_ylabel("out - vref, V")
+    middle.step(ms, run[keep], where="post", color="tab:green", linewidth=1)
+    middle.set_ylabel("run")
+    bottom.step(ms, ovl[keep], where="post", color="tab:red", linewidth=1)
+    bottom.set_ylabel("ovl")
+    bottom.set_xlabel("time from the step, ms")
+    for ax in (middle, bottom):
+        ax.set_yticks([0, 1])
+        ax.set_ylim(-0.2, 1.2)
+    for ax in (top, middle, bottom):
+        ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    save(fig, path)
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("spec", nargs="?", default="build/signoff/skybiopot/spec",
                     help="folder of BENCH/CORNER run folders (default %(default)s)")
-    for bench in ("ac", "noise", "psrr", "model"):
+    for bench in ("ac", "noise", "psrr", "model", "estep"):
         ap.add_argument(f"--{bench}", metavar="FOLDER",
                         help=f"folder of the {bench} bench's CORNER folders (default SPEC/{bench})")
     ap.add_argument("--out", default="doc", help="folder for the PNGs (default %(default)s)")
     args = ap.parse_args(argv[1:])
     folders = {bench: getattr(args, bench) or os.path.join(args.spec, bench)
-               for bench in ("ac", "noise", "psrr", "model")}
+               for bench in ("ac", "noise", "psrr", "model", "estep")}
     try:
         data = read_all(folders)
     except CurveError as e:
@@ -242,6 +283,7 @@ def main(argv):
     plot_noise(data["noise"], data["netlist"]["noise"], os.path.join(args.out, "noise_density.png"))
     plot_psrr(data["psrr"], data["netlist"]["psrr"], os.path.join(args.out, "psrr.png"))
     plot_record(data["model"], os.path.join(args.out, "model_record.png"))
+    plot_restore(data["restore"], data["netlist"]["estep"], os.path.join(args.out, "restore_timing.png"))
     return 0
 
 

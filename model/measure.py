@@ -245,3 +245,17 @@ def gain_fit(t, vin, out, t0, t1):
     if max(abs(r[0] - mean) for r in rows) == 0:
         raise MeasureError("gain fit: the input does not move")
     return _solve(rows, ys)[0]
+
+
+def pulses(edges):
+    """Rising edges in a log of (time, level) changes of a logic signal that starts low."""
+    count, level, last = 0, 0, None
+    for t, new in edges:
+        if new not in (0, 1) or not math.isfinite(t):
+            raise MeasureError(f"edges: level {new} at {t:g} s")
+        if last is not None and t < last:
+            raise MeasureError(f"edges: time runs back at {t:g} s")
+        if new == 1 and level == 0:
+            count += 1
+        level, last = new, t
+    return count

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The model bench: sbp_channel.sv's parameters from block simulations at one corner, then the model.
 
-The transistors' f_LP comes from the ac bench on the same netlist, never from the model's inputs.
+The transistors' f_LP comes from the ac bench and their recovery from the estep bench, both on the
+same netlist, never from the model's inputs.
 """
 import argparse
 import math
@@ -10,17 +11,26 @@ import re
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
 KB = 1.380649e-23
 LINEAR_MARGIN = 0.1      # V inside the output's rails: the output devices' saturation voltage
+PR_SWEEP_V = 0.3         # V, pr_dc's i_p300_pa and i_n300_pa: the model's exponential ends there
 R_SOURCE = 2 * 10e3      # the benches' electrode resistors
 NGSPICE_TIMEOUT = 1800   # s; a run that hangs fails the bench
 ICARUS_TIMEOUT = 1800
+
+# the estep bench's step, and the options of settle.py in its post script
+ESTEP_STEP = -0.3        # V on elec+
+ESTEP_END = 0.3          # s
+ESTEP_T0 = 0.1           # s, the step
+ESTEP_OFFSET_MV = 100.0
 
 UNIT_DECK = """* one unit of the capacitor arrays
 Xu a 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
@@ -77,6 +87,35 @@ def deck_body(path, cells):
     return "\n".join(body) + "\n"
 
 
+def set_params(body, values):
+    """The deck with each named .param line's value replaced; a name without its line fails."""
+    lines = body.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=", re.I)
+        found = [k for k, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise MeasureError(f"the deck has {len(found)} .param lines for {name}, not one")
+        lines[found[0]] = f".param {name} = {value}"
+    return "\n".join(lines) + "\n"
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def tran_step(body):
+    """The print step of the deck's one .tran line, s: the step of its linearized records."""
+    found = re.findall(r"^\.tran\s+(\S+)", body, re.I | re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the deck has {len(found)} .tran lines, not one")
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", found[0], re.I)
+    if not m:
+        raise MeasureError(f"the deck's .tran step is not a number: {found[0]}")
+    step = float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+    if not step > 0:
+        raise MeasureError(f"the deck's .tran step is not positive: {found[0]}")
+    return step
+
+
 def ngspice(name, title, body, run_dir, header, netlist):
     """Write DIR/NAME.sp with the corner's header and netlist, run it, return its figures."""
     deck = os.path.join(run_dir, f"{name}.sp")
@@ -129,7 +168,8 @@ def read_rows(path, width):
 
 
 def block_parameters(run_dir, header, netlist, cells, vdd):
-    """The model's parameters at this corner, from core_ol, pr_dc, a unit and the netlist."""
+    """The model's parameters at this corner, from core_ol, pr_dc, settle_det, settle_restore, a unit
+    and the netlist."""
     channel = open(os.path.join(ROOT, "cells", "sbp_channel.spice")).read()
     units, (w, l) = measure.capacitor_units(channel)
 
@@ -143,8 +183,8 @@ def block_parameters(run_dir, header, netlist, cells, vdd):
 
     core = ngspice("core_ol", "core_ol for the model",
                    deck_body(os.path.join(ROOT, "benches/blocks/core_ol.sp"), cells), run_dir, header, netlist)
-    a0_db, gbw_khz, cp_pf, cpd_pf, *spots = measure.need(
-        core, ["a0_db", "gbw_khz", "cp_pf", "cpd_pf", "vn1hz_nv", "vn10hz_nv", "vn100hz_nv", "vn1khz_nv"], "core_ol")
+    a0_db, gbw_khz, *spots = measure.need(
+        core, ["a0_db", "gbw_khz", "vn1hz_nv", "vn10hz_nv", "vn100hz_nv", "vn1khz_nv"], "core_ol")
     e_white, f_corner = measure.noise_fit([1.0, 10.0, 100.0, 1000.0], [s * 1e-9 for s in spots])
 
     pr = ngspice("pr_dc", "pr_dc for the model",
@@ -153,17 +193,46 @@ def block_parameters(run_dir, header, netlist, cells, vdd):
         pr, ["r0_tohm", "i_p300_pa", "i_n300_pa", "c_ab_ff"], "pr_dc")
     g_pr = 1.0 / (r0_tohm * 1e12)
 
-    return {
+    det = ngspice("settle_det", "settle_det for the model",
+                  deck_body(os.path.join(ROOT, "benches/blocks/settle_det.sp"), cells), run_dir, header, netlist)
+    hold = ngspice("settle_restore", "settle_restore for the model",
+                   deck_body(os.path.join(ROOT, "benches/blocks/settle_restore.sp"), cells), run_dir, header,
+                   netlist)
+
+    return dict({
         "C_UNIT": c_unit_ff * 1e-15,
         "N_INP": units["CINP"], "N_INN": units["CINN"], "N_FBP": units["CFP"], "N_FBN": units["CFN"],
         "A0_DB": a0_db, "GBW_HZ": gbw_khz * 1e3,
-        "C_D": cpd_pf * 1e-12, "C_G": (cp_pf - cpd_pf) * 1e-12, "HEAD_HI": vdd - out_hi, "HEAD_LO": out_lo,
+        "HEAD_HI": vdd - out_hi, "HEAD_LO": out_lo,
         "G_PR": g_pr,
-        "V_KP": measure.exponential_slope(g_pr, 0.3, i_p300_pa * 1e-12),
-        "V_KN": measure.exponential_slope(g_pr, 0.3, i_n300_pa * 1e-12),
+        "V_KP": measure.exponential_slope(g_pr, PR_SWEEP_V, i_p300_pa * 1e-12),
+        "V_KN": measure.exponential_slope(g_pr, PR_SWEEP_V, i_n300_pa * 1e-12),
+        "V_FIT": PR_SWEEP_V,
         "C_PR": c_ab_ff * 1e-15,
         "EN_WHITE": e_white, "F_CORNER": f_corner,
-    }
+    }, **input_capacitance(core), **restore_parameters(det, hold))
+
+
+def input_capacitance(core):
+    """C_G and C_D from core_ol's split of the core's input capacitance; neither may be negative."""
+    cg_pf, cd_pf = measure.need(core, ["cg_pf", "cd_pf"], "core_ol")
+    if not (cg_pf >= 0 and cd_pf >= 0):
+        raise MeasureError(f"core_ol: input capacitance {cg_pf:g} pF to ground and {cd_pf:g} pF across")
+    return {"C_G": cg_pf * 1e-12, "C_D": cd_pf * 1e-12}
+
+
+def restore_parameters(det, hold):
+    """The restore detector's thresholds and count from settle_det, the hold from settle_restore (a
+    restore's own hold: settle_hold's power-up hold runs longer while the supply-rise reset decays).
+
+    One count serves both signs, so T_DET is the mean of the two persistence times."""
+    th_pos_mv, th_neg_mv, t_pos_ms, t_neg_ms = measure.need(
+        det, ["det_th_pos_mv", "det_th_neg_mv", "t_det_pos_ms", "t_det_neg_ms"], "settle_det")
+    (t_hold_ms,) = measure.need(hold, ["t_hold_restore_ms"], "settle_restore")
+    if min(th_pos_mv, th_neg_mv, t_pos_ms, t_neg_ms, t_hold_ms) <= 0:
+        raise MeasureError("settle_det, settle_restore: a threshold or a time is not positive")
+    return {"T_HOLD": t_hold_ms * 1e-3, "V_TH_POS": th_pos_mv * 1e-3, "V_TH_NEG": th_neg_mv * 1e-3,
+            "T_DET": 0.5 * (t_pos_ms + t_neg_ms) * 1e-3}
 
 
 def equations(p):
@@ -227,6 +296,31 @@ def read_parameters(path):
     return p
 
 
+def read_edges(path):
+    """(time, level) rows of tb_record's ovl log; an empty log is a record without an edge."""
+    rows = []
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if len(parts) != 2 or parts[1] not in ("0", "1"):
+                raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+            rows.append((float(parts[0]), int(parts[1])))
+    return rows
+
+
+def recovery_figures(t_model, t_tr):
+    """The estep comparison's figures: each recovery that was judged, in ms, and their difference
+    in % of the transistors' when both were."""
+    found = []
+    if t_model is not None:
+        found.append(("t_rec_model_ms", t_model * 1e3))
+    if t_tr is not None:
+        found.append(("t_rec_tr_ms", t_tr * 1e3))
+    if t_model is not None and t_tr is not None and t_tr > 0:
+        found.append(("trec_err_pct", 100 * abs(t_model - t_tr) / t_tr))
+    return found
+
+
 def tone_list(f_est, path):
     """20 Hz for the midband, then 40 tones a decade from f_est / 3 to 3 f_est."""
     tau = 1 / (2 * math.pi * f_est)
@@ -239,11 +333,13 @@ def tone_list(f_est, path):
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cells", default="sbp_core,sbp_pseudores,sbp_settle,sbp_vref",
+    ap.add_argument("--cells", default="sbp_core,sbp_pseudores,sbp_settle,sbp_ovldet,sbp_vref",
                     help="the library cells that the bench's netlist holds")
     ap.add_argument("--record-dt", type=float, default=10e-6, help="the record's time step, s")
     ap.add_argument("--tone-dt", type=float, default=0.5e-6,
                     help="the tones' time step, s: backward Euler reads f_LP 0.4% low at 0.5 us")
+    ap.add_argument("--estep-dt", type=float, default=1e-6,
+                    help="the electrode step's time step, s: the step's edge is 10 us")
     args = ap.parse_args(argv)
     cells = set(args.cells.split(","))
 
@@ -274,9 +370,27 @@ def main(argv):
         record_dir = os.path.join(run_dir, "record")
         os.makedirs(record_dir, exist_ok=True)
         write_parameters(dict(p, NOISE=1, DT=args.record_dt), os.path.join(record_dir, "sbp_params.svh"))
-        icarus("tb_record", record_dir, run_dir, vdd, ["+rec=record.txt"])
+        icarus("tb_record", record_dir, run_dir, vdd, ["+rec=record.txt", "+ovl=record_ovl.txt"])
         rec = read_rows(os.path.join(run_dir, "record.txt"), 4)
-    except (MeasureError, OSError, ValueError) as e:
+        ovl_pulses = measure.pulses(read_edges(os.path.join(run_dir, "record_ovl.txt")))
+
+        # the electrode step, noise off, and the transistors' estep deck on the same netlist
+        estep_dir = os.path.join(run_dir, "estep")
+        os.makedirs(estep_dir, exist_ok=True)
+        # both records on the deck's print step, so that the release is read to the same grid
+        body = set_params(deck_body(os.path.join(ROOT, "benches/estep.sp"), cells),
+                          {"stepp": ESTEP_STEP, "trec": ESTEP_END})
+        write_parameters(dict(p, NOISE=0, DT=args.estep_dt), os.path.join(estep_dir, "sbp_params.svh"))
+        icarus("tb_estep", estep_dir, run_dir, vdd, ["+rec=estep_model.txt"],
+               top_params=[("V_STEP", ESTEP_STEP), ("T_STEP", ESTEP_T0), ("T_END", ESTEP_END),
+                           ("T_SAMPLE", tran_step(body))])
+        # the amplitude and the mean, as the restore rows judge them
+        t_rec_model = settle.judge(settle.read_record(os.path.join(run_dir, "estep_model.txt")), ESTEP_T0,
+                                   offset_mv=ESTEP_OFFSET_MV, phase=False)[0]
+        ngspice("estep", "estep for the model", body, run_dir, header, netlist)
+        t_rec_tr = settle.judge(settle.read_record(os.path.join(run_dir, "estep_wave.txt")), ESTEP_T0,
+                                offset_mv=ESTEP_OFFSET_MV, phase=False)[0]
+    except (MeasureError, settle.RecordError, OSError, ValueError) as e:
         print(f"model: {e}")
         return 1
 
@@ -286,7 +400,9 @@ def main(argv):
               ("c_d_pf", "C_D", 1e12), ("c_g_pf", "C_G", 1e12), ("head_hi_mv", "HEAD_HI", 1e3),
               ("head_lo_mv", "HEAD_LO", 1e3), ("g_pr_fs", "G_PR", 1e15),
               ("v_kp_mv", "V_KP", 1e3), ("v_kn_mv", "V_KN", 1e3), ("c_pr_ff", "C_PR", 1e15),
-              ("en_white_nv", "EN_WHITE", 1e9), ("f_corner_hz", "F_CORNER", 1)]
+              ("en_white_nv", "EN_WHITE", 1e9), ("f_corner_hz", "F_CORNER", 1),
+              ("t_hold_ms", "T_HOLD", 1e3), ("v_th_pos_mv", "V_TH_POS", 1e3), ("v_th_neg_mv", "V_TH_NEG", 1e3),
+              ("t_det_us", "T_DET", 1e6)]
     for name, key, k in scaled:
         print(f"param_{name} = {p[key] * k:.6g}")
     for k, v in eq.items():
@@ -297,7 +413,16 @@ def main(argv):
     print(f"flp_dev_pct = {100 * (f_lp_model - f_lp_tr) / f_lp_tr:.4g}")
     print(f"flp_err_pct = {100 * abs(f_lp_model - f_lp_tr) / f_lp_tr:.4g}")
 
-    # recovery after the step at 3 s, and the gain over the last two seconds
+    # recovery from the electrode step, model and transistors
+    for name, value in recovery_figures(t_rec_model, t_rec_tr):
+        print(f"{name} = {value:.6g}")
+    if t_rec_model is None:
+        print("estep: the model is not ready at the end of its record")
+    if t_rec_tr is None:
+        print("estep: the transistors are not ready at the end of their record")
+
+    # recovery after the step at 3 s, the restores in the record, and the gain over the last two seconds
+    print(f"ovl_pulses = {ovl_pulses}")
     t = [r[0] for r in rec]
     ecg = [r[1] for r in rec]
     out = [r[2] for r in rec]

@@ -4,7 +4,9 @@
 // capacitance, and the OTA's output, a one-pole amplifier of xp - xn (A0, GBW) that stops at the
 // output's rails. The pseudo-resistors are exponential each way, so a large electrode step
 // recovers as in the transistors, and input noise is a seeded sequence with a white floor and a
-// 1/f corner, plus the pseudo-resistors' 4kTG current noise.
+// 1/f corner, plus the pseudo-resistors' 4kTG current noise. A restore detector counts the time
+// that |xp - xn| stands above its threshold (and counts down at half rate below it); a full count
+// starts the settle hold again, as at en's rise, and ovl is high from the trip to the release.
 `timescale 1ns / 1fs
 
 module sbp_channel #(
@@ -18,8 +20,8 @@ module sbp_channel #(
     // OTA
     parameter real A0_DB    = 83.2,
     parameter real GBW_HZ   = 440.0e3,
-    parameter real C_D      = 6.8e-12,   // gate capacitance bridging xp and xn
-    parameter real C_G      = -1.6e-12,  // the rest of each input's capacitance, to ground
+    parameter real C_D      = 5.9e-12,   // gate capacitance bridging xp and xn
+    parameter real C_G      = 0.3e-12,   // the rest of each input's capacitance, to ground
     parameter real HEAD_HI  = 0.01,      // out's least distance from vdd, open loop
     parameter real HEAD_LO  = 0.01,      // and from vss
 
@@ -27,6 +29,7 @@ module sbp_channel #(
     parameter real G_PR     = 1.0e-14,
     parameter real V_KP     = 0.036,     // a above b
     parameter real V_KN     = 0.050,     // b above a
+    parameter real V_FIT    = 0.3,       // the sweep's end each way
     parameter real C_PR     = 3.0e-15,   // a to b, across each feedback capacitor
 
     // noise at the OTA's input
@@ -37,7 +40,13 @@ module sbp_channel #(
     parameter int  SEED     = 1,
 
     parameter real K_REF    = 0.4,       // vref / vdd
-    parameter real T_HOLD   = 2.0e-3,    // settle hold after en rises
+    parameter real T_HOLD   = 2.0e-3,    // settle hold after en rises or a restore trips
+
+    // restore detector
+    parameter real V_TH_POS = 0.045,     // threshold of xp - xn
+    parameter real V_TH_NEG = 0.045,     // and of xn - xp
+    parameter real T_DET    = 50.0e-6,   // count to trip at a steady error, s
+
     parameter real DT       = 1.0e-6     // time step, s
 ) (
     input  real  inp,
@@ -46,7 +55,8 @@ module sbp_channel #(
     input  real  vdd,
     input  real  vss,
     output real  out,
-    output real  vref
+    output real  vref,
+    output logic ovl
 );
 
   localparam real PI = 3.14159265358979;
@@ -77,19 +87,29 @@ module sbp_channel #(
 
   real xp, xn, vo;             // OTA inputs, output above vref
   real inp_q, inn_q, vref_q;   // inputs at the last step
-  real t_en;                   // time en last rose, s
+  real t_hold;                 // time the last hold began, s
+  real count;                  // restore detector's count, s
+  logic run;                   // not held: the OTA's second stage runs
   real pink[N_PINK];
   integer seed;
 
+  // Exponential over the pr_dc sweep (up to V_FIT each way), straight on with the slope at V_FIT
+  // beyond it: extrapolated, the exponential passed milliamps at 1 V and let PR- pull xn after an
+  // electrode step in microseconds, before any restore could trip.
   function automatic real i_pr(input real v);
     // current a -> b of one pseudo-resistor
-    if (v >= 0.0) i_pr = G_PR * V_KP * ($exp(v / V_KP < 80.0 ? v / V_KP : 80.0) - 1.0);
-    else          i_pr = -G_PR * V_KN * ($exp(-v / V_KN < 80.0 ? -v / V_KN : 80.0) - 1.0);
+    real k, x;
+    k = v >= 0.0 ? V_KP : V_KN;
+    x = (v >= 0.0 ? v : -v) < V_FIT ? (v >= 0.0 ? v : -v) : V_FIT;
+    i_pr = G_PR * k * ($exp(x / k) - 1.0) + G_PR * $exp(x / k) * ((v >= 0.0 ? v : -v) - x);
+    if (v < 0.0) i_pr = -i_pr;
   endfunction
 
   function automatic real g_pr(input real v);
-    if (v >= 0.0) g_pr = G_PR * $exp(v / V_KP < 80.0 ? v / V_KP : 80.0);
-    else          g_pr = G_PR * $exp(-v / V_KN < 80.0 ? -v / V_KN : 80.0);
+    real k, x;
+    k = v >= 0.0 ? V_KP : V_KN;
+    x = (v >= 0.0 ? v : -v) < V_FIT ? (v >= 0.0 ? v : -v) : V_FIT;
+    g_pr = G_PR * $exp(x / k);
   endfunction
 
   function automatic real gauss();
@@ -117,7 +137,10 @@ module sbp_channel #(
     xp = 0.0;
     xn = 0.0;
     vo = 0.0;
-    t_en = 0.0;
+    t_hold = 0.0;
+    count = 0.0;
+    run = 1'b0;
+    ovl = 1'b0;
     for (int k = 0; k < N_PINK; k++) pink[k] = 0.0;
     inp_q = 0.0;
     inn_q = 0.0;
@@ -126,26 +149,30 @@ module sbp_channel #(
     vref = 0.0;
   end
 
-  always @(posedge en) t_en = $realtime * 1.0e-9;
+  always @(posedge en) t_hold = $realtime * 1.0e-9;
 
   always #(DT * 1.0e9) begin : step
     real v_ref, dinp, dinn, dvref, hi, lo;
     real ip, gp, in_, gn, qp, qn, e;
     real m11, m12, m21, m22, m23, m31, m32, m33, r1, r2, r3, det;
-    real dxp, dxn, dvo;
+    real dxp, dxn, dvo, t;
     bit  held;
 
+    t     = $realtime * 1.0e-9;
     v_ref = vss + K_REF * (vdd - vss);
     dinp  = inp - inp_q;
     dinn  = inn - inn_q;
     dvref = v_ref - vref_q;
-    held  = !en || ($realtime * 1.0e-9 - t_en < T_HOLD);
+    held  = !en || (t - t_hold < T_HOLD);
+    run   = !held;
+    if (!en || !held) ovl = 1'b0;
 
     if (held) begin
       // settle switches: xp, xn and out on vref
       xp = v_ref;
       xn = v_ref;
       vo = 0.0;
+      count = 0.0;
     end else begin
       // pseudo-resistors linearised at the last step: PR+ xp -> vref, PR- xn -> out
       ip  = i_pr(xp - vref_q);
@@ -187,6 +214,16 @@ module sbp_channel #(
       xp = xp + dxp;
       xn = xn + dxn;
       vo = vo + dvo;
+
+      // restore detector: up at 1 over the threshold, down at 1/2 under it
+      if (xp - xn > V_TH_POS || xn - xp > V_TH_NEG) count = count + DT;
+      else count = count > DT / 2.0 ? count - DT / 2.0 : 0.0;
+      // half a step short of T_DET, so that the sum's rounding cannot cost a step
+      if (count >= T_DET - DT / 2.0) begin
+        t_hold = t;
+        count  = 0.0;
+        ovl    = 1'b1;
+      end
     end
 
     inp_q  = inp;

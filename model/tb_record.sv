@@ -13,11 +13,11 @@ module tb_record;
   parameter real T_EN = 0.0;         // en rises
 
   real inp, inn, out, vref, vdd, vss;
-  logic en;
+  logic en, ovl;
 
   sbp_channel #(
 `include "sbp_params.svh"
-  ) dut (.inp(inp), .inn(inn), .en(en), .vdd(vdd), .vss(vss), .out(out), .vref(vref));
+  ) dut (.inp(inp), .inn(inn), .en(en), .vdd(vdd), .vss(vss), .out(out), .vref(vref), .ovl(ovl));
 
   localparam real PI = 3.14159265358979;
 
@@ -42,8 +42,11 @@ module tb_record;
   endfunction
 
   real scale, t, ecg, step, t_next;
-  integer rec;
-  string rec_name;
+  integer rec, edges = 0;
+  string rec_name, edges_name;
+
+  // ovl's edges, time and new level, when +ovl=FILE is given
+  always @(ovl) if (edges != 0) $fdisplay(edges, "%.9e %0d", $realtime * 1.0e-9, ovl);
 
   initial begin
     if (!$value$plusargs("rec=%s", rec_name)) begin
@@ -54,6 +57,13 @@ module tb_record;
     if (rec == 0) begin
       $display("tb_record: cannot open %s", rec_name);
       $fatal(1);
+    end
+    if ($value$plusargs("ovl=%s", edges_name)) begin
+      edges = $fopen(edges_name, "w");
+      if (edges == 0) begin
+        $display("tb_record: cannot open %s", edges_name);
+        $fatal(1);
+      end
     end
     scale = R_WAVE / beat(RR / 2.0);
 
@@ -77,6 +87,7 @@ module tb_record;
       #(dut.DT * 0.5e9);
     end
     $fclose(rec);
+    if (edges != 0) $fclose(edges);
     $finish;
   end
 endmodule

@@ -6,11 +6,11 @@ module tb_tones;
   parameter real AMPLITUDE = 1.0e-3;
 
   real inp, inn, out, vref, vdd, vss;
-  logic en;
+  logic en, ovl;
 
   sbp_channel #(
 `include "sbp_params.svh"
-  ) dut (.inp(inp), .inn(inn), .en(en), .vdd(vdd), .vss(vss), .out(out), .vref(vref));
+  ) dut (.inp(inp), .inn(inn), .en(en), .vdd(vdd), .vss(vss), .out(out), .vref(vref), .ovl(ovl));
 
   localparam real PI = 3.14159265358979;
 

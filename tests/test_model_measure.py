@@ -1,6 +1,7 @@
 """Tests of model/measure.py, the measurements of the model bench."""
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -272,3 +273,142 @@ def test_garbled_parameters_fail(tmp_path):
     (tmp_path / "empty.svh").write_text("// nothing\n")
     with pytest.raises(MeasureError):
         model_bench.read_parameters(tmp_path / "empty.svh")
+
+
+# restore
+def test_pulses_counts_rising_edges():
+    edges = [(0.0, 0), (1.0, 1), (1.002, 0), (2.5, 1), (2.502, 0), (4.0, 1)]
+    assert measure.pulses(edges) == 3
+    assert measure.pulses([]) == 0
+
+
+def test_pulses_garbled_log_fails():
+    with pytest.raises(MeasureError):
+        measure.pulses([(1.0, 1), (0.5, 0)])
+    with pytest.raises(MeasureError):
+        measure.pulses([(1.0, 2)])
+
+
+def test_edges_read_and_garbled_fail(tmp_path):
+    import model_bench
+    (tmp_path / "ovl.txt").write_text("0.000000000e+00 0\n3.000100000e+00 1\n3.002100000e+00 0\n")
+    assert model_bench.read_edges(tmp_path / "ovl.txt") == [(0.0, 0), (3.0001, 1), (3.0021, 0)]
+    (tmp_path / "bad.txt").write_text("3.0001 1\n3.0021 x\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        model_bench.read_edges(tmp_path / "bad.txt")
+
+
+DET = {"det_th_pos_mv": 46.1, "det_th_neg_mv": 44.0, "t_det_pos_ms": 0.060, "t_det_neg_ms": 0.070}
+
+
+def test_restore_parameters_known_answer():
+    import model_bench
+    p = model_bench.restore_parameters(DET, {"t_hold_restore_ms": 2.2})
+    assert p["V_TH_POS"] == pytest.approx(0.0461, rel=1e-9)
+    assert p["V_TH_NEG"] == pytest.approx(0.0440, rel=1e-9)
+    assert p["T_DET"] == pytest.approx(65e-6, rel=1e-9)
+    assert p["T_HOLD"] == pytest.approx(2.2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", sorted(DET))
+def test_restore_parameters_missing_figure_fails(name):
+    import model_bench
+    det = {k: v for k, v in DET.items() if k != name}
+    with pytest.raises(MeasureError, match=name):
+        model_bench.restore_parameters(det, {"t_hold_restore_ms": 2.2})
+
+
+def test_restore_parameters_missing_or_negative_hold_fails():
+    import model_bench
+    with pytest.raises(MeasureError, match="t_hold_restore_ms"):
+        model_bench.restore_parameters(DET, {})
+    with pytest.raises(MeasureError):
+        model_bench.restore_parameters(DET, {"t_hold_restore_ms": -2.2})
+    with pytest.raises(MeasureError):
+        model_bench.restore_parameters(dict(DET, det_th_neg_mv=-44.0), {"t_hold_restore_ms": 2.2})
+
+
+def test_input_capacitance_known_answer_and_failures():
+    import model_bench
+    p = model_bench.input_capacitance({"cg_pf": 0.30, "cd_pf": 5.90, "cp_pf": 5.2, "cpd_pf": 6.9})
+    assert p == pytest.approx({"C_G": 0.30e-12, "C_D": 5.90e-12}, rel=1e-9)
+    with pytest.raises(MeasureError, match="cd_pf"):
+        model_bench.input_capacitance({"cg_pf": 0.30})
+    with pytest.raises(MeasureError):
+        model_bench.input_capacitance({"cg_pf": -1.5, "cd_pf": 6.9})
+
+
+def test_set_params_replaces_one_line_each():
+    import model_bench
+    body = "* deck\n.param stepp = 0\n.param stepn = 0\n.PARAM trec=30\nVdd vdd 0 1.5\n"
+    out = model_bench.set_params(body, {"stepp": -0.3, "trec": 0.3})
+    assert out.splitlines() == ["* deck", ".param stepp = -0.3", ".param stepn = 0", ".param trec = 0.3",
+                                "Vdd vdd 0 1.5"]
+
+
+def test_set_params_missing_or_doubled_line_fails():
+    import model_bench
+    with pytest.raises(MeasureError, match="trec"):
+        model_bench.set_params(".param stepp = 0\n", {"trec": 0.3})
+    with pytest.raises(MeasureError, match="stepp"):
+        model_bench.set_params(".param stepp = 0\n.param stepp = 1\n", {"stepp": 0.3})
+
+
+@pytest.mark.parametrize("line, step", [(".tran 0.1m {trec} 0 20u", 1e-4), (".TRAN 20u 14m", 20e-6),
+                                        (".tran 5e-4 0.3", 5e-4), (".tran 2us 1", 2e-6), (".tran 1meg 2", 1e6)])
+def test_tran_step_known_answer(line, step):
+    import model_bench
+    assert model_bench.tran_step(f"* deck\n{line}\n.control\nrun\n.endc\n") == pytest.approx(step, rel=1e-12)
+
+
+def test_tran_step_missing_or_garbled_fails():
+    import model_bench
+    with pytest.raises(MeasureError, match="0 .tran"):
+        model_bench.tran_step("* deck\n.op\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model_bench.tran_step(".tran {tstep} 0.3\n")
+    with pytest.raises(MeasureError, match="2 .tran"):
+        model_bench.tran_step(".tran 1m 1\n.tran 2m 1\n")
+
+
+def test_recovery_figures_known_answer_either_way():
+    import model_bench
+    assert dict(model_bench.recovery_figures(2.5e-3, 2.0e-3)) == pytest.approx(
+        {"t_rec_model_ms": 2.5, "t_rec_tr_ms": 2.0, "trec_err_pct": 25.0}, rel=1e-9)
+    assert dict(model_bench.recovery_figures(1.5e-3, 2.0e-3))["trec_err_pct"] == pytest.approx(25.0, rel=1e-9)
+    assert dict(model_bench.recovery_figures(4.0e-3, 2.0e-3))["trec_err_pct"] == pytest.approx(100.0, rel=1e-9)
+
+
+def test_recovery_figures_without_a_judge_print_no_error():
+    import model_bench
+    assert model_bench.recovery_figures(None, 2.0e-3) == [("t_rec_tr_ms", 2.0)]
+    assert model_bench.recovery_figures(2.5e-3, None) == [("t_rec_model_ms", 2.5)]
+    assert model_bench.recovery_figures(None, None) == []
+    assert "trec_err_pct" not in dict(model_bench.recovery_figures(2.5e-3, 0.0))
+
+
+# core_ol's input capacitance split, on a stand-in core with a known split
+STAND_IN_CORE = """.subckt sbp_core inp inn out vbp en run vdd vss
+Cgp inp vss 0.3p
+Cgn inn vss 0.3p
+Cd inp inn 5.9p
+Gm o vss inp inn 1u
+Ro o vss 1g
+Co o vss 0.16p
+Vmid mid vss 0.6
+Eo out mid o vss -1
+.ends sbp_core
+"""
+
+
+def test_core_ol_splits_a_known_input_capacitance(tmp_path):
+    import model_bench
+    body = model_bench.deck_body(os.path.join(os.path.dirname(__file__), "..", "benches", "blocks", "core_ol.sp"),
+                                 {"sbp_core"})
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "core_ol.sp").write_text("core_ol on a stand-in core\n.param vdd=1.5\n" + STAND_IN_CORE + body)
+    done = subprocess.run(["ngspice", "-b", "core_ol.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = measure.figures(done.stdout)
+    assert found["cg_pf"] == pytest.approx(0.3, rel=1e-3)
+    assert found["cd_pf"] == pytest.approx(5.9, rel=1e-3)
+    assert found["cpd_pf"] == pytest.approx(5.9, rel=1e-2)

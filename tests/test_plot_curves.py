@@ -91,3 +91,34 @@ def test_core_netlist(tmp_path):
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(plot_curves.CurveError):
         plot_curves.core_netlist(str(tmp_path))
+
+
+WAVE_TEXT = """\
+ 1.0e-01  0.0e+00  0.0e+00  1.0e+00
+ 1.001e-01 -5.0e-01  1.0e-05  1.0e+00
+ 1.002e-01  0.0e+00  2.0e-05  0.0e+00
+ 1.003e-01  1.0e-02  3.0e-05  1.0e+00
+"""
+OVL_TEXT = " 1.0e-01 0.0\n 1.001e-01 1.0\n 1.002e-01 1.0\n 1.003e-01 0.0\n"
+
+
+def test_restore_values(tmp_path):
+    write(tmp_path, "estep_wave.txt", WAVE_TEXT)
+    write(tmp_path, "estep_ovl.txt", OVL_TEXT)
+    t, x, run, ovl = plot_curves.read_restore(str(tmp_path))
+    assert list(x) == [0.0, -0.5, 0.0, 0.01]
+    assert list(run) == [1.0, 1.0, 0.0, 1.0]
+    assert list(ovl) == [0.0, 1.0, 1.0, 0.0]
+
+
+@pytest.mark.parametrize("wave, ovl", [
+    (WAVE_TEXT, ""),                                               # no ovl record
+    (WAVE_TEXT, OVL_TEXT.replace(" 1.003e-01 0.0\n", "")),         # ovl one row short
+    (WAVE_TEXT, OVL_TEXT.replace("1.002e-01", "1.0025e-01")),      # ovl on other times
+    ("\n".join(line.rsplit(None, 1)[0] for line in WAVE_TEXT.splitlines()) + "\n", OVL_TEXT),  # no run
+])
+def test_restore_garbled_fails(tmp_path, wave, ovl):
+    write(tmp_path, "estep_wave.txt", wave)
+    write(tmp_path, "estep_ovl.txt", ovl)
+    with pytest.raises(plot_curves.CurveError):
+        plot_curves.read_restore(str(tmp_path))

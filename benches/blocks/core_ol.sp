@@ -6,18 +6,27 @@ core_ol: sbp_core open loop with the channel's loads and its own bias
 * and its part that bridges to xp, cpd_pf, from the current that xp's source takes: the pair's
 * gate capacitance to a tail that follows the inputs. In the channel xp floats on Cin+, so the
 * bridge carries part of xn's swing to xp and lowers the loop's feedback factor.
+* cg_pf and cd_pf split it for the model, open loop at 1 kHz, from the currents into the core's
+* input pins: cg_pf to ground on each input (the mean of the two under a common-mode drive), cd_pf
+* across them (what a differential drive takes, less cg_pf / 2). xp takes more current from xn's
+* swing than xn takes from xp's, mostly through M1's gate-drain capacitance to n1, which swings
+* about 9 times the error at 1 kHz. So cp - cpd mixes the two and is not the part to ground (it
+* comes out negative).
 * vn*_nv: input-referred noise density at xp, open loop.
 .include cells/sbp_core.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {0.4*vdd}
 Vin xp vref dc 0 ac 1
 Rfb out xn 1e12
-Cbig xn vref 1
+Cbig xn xb 1
+Vb xb vref dc 0 ac 0
 Vs sn vref dc 0 ac 0
 Cin xn sn 50p
 Cf xn out 0.5p
 Cl out 0 1p
-Xc xp xn out vbp vdd vdd vdd 0 sbp_core
+* Vsx reads the core's current at xn
+Vsx xn xnc 0
+Xc xp xnc out vbp vdd vdd vdd 0 sbp_core
 .control
 save v(out)
 ac dec 20 1 10meg
@@ -59,5 +68,24 @@ let cp_pf = cp_f*1e12
 let cpd_pf = cpd_f*1e12
 echo "cp_pf = $&cp_pf"
 echo "cpd_pf = $&cpd_pf"
+
+* loop open again, xp and xn driven through Vin and Vb: common mode, then differential
+save v(xp) v(xn) i(Vin) i(Vsx)
+alter Cbig = 1
+alter @Vs[acmag] = 0
+alter @Vin[acmag] = 1
+alter @Vb[acmag] = 1
+ac lin 1 1k 1k
+let ycg = 0.5*(-i(Vin)/v(xp) + i(Vsx)/v(xn))
+let cg_pf = imag(ycg)/(2*pi*1k)*1e12
+echo "cg_pf = $&cg_pf"
+set cgs = "$&cg_pf"
+alter @Vin[acmag] = 0.5
+alter @Vb[acmag] = 0.5
+alter @Vb[acphase] = 180
+ac lin 1 1k 1k
+let ydm = 0.5*(-i(Vin) - i(Vsx))/(v(xp) - v(xn))
+let cd_pf = imag(ydm)/(2*pi*1k)*1e12 - $cgs/2
+echo "cd_pf = $&cd_pf"
 .endc
 .end

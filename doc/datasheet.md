@@ -7,8 +7,10 @@ at Cin/Cf = 100 (40 dB), and a MOS-bipolar pseudo-resistor across each feedback 
 the high-pass corner. The output is single-ended around vref = 0.4 vdd and drives the SAR ADC's
 1 pF. A beta multiplier on res_high_po biases the OTA, a res_xhigh_po divider with a MIM filter
 makes vref, and the settle switches hold the inputs and the output at vref while en is low and
-for t_hold after en rises or the supply stops rising. The OTA and its bias form the drawn core,
-which is extracted and put back into the channel for every figure below.
+for t_hold after en rises or the supply stops rising. When an electrode-offset step overloads the
+channel, a detector of the OTA's input error starts that hold again (fast restore), and the pin
+ovl shows it. The OTA and its bias form the drawn core, which is extracted and put back into the
+channel for every figure below.
 
 The figures name the run that made them and the netlist they come from: the extracted core in
 the channel (the other blocks are hand-written schematics with junction areas and estimated wire
@@ -21,6 +23,7 @@ loads), a block's schematic, or the real-number model (model/sbp_channel.sv).
 | inp, inn | analog in | electrodes, each through 10 kohm, DC offset up to 300 mV |
 | out | analog out | vref + 100 (v(inp) - v(inn)), into 1 pF |
 | vref | analog out | 0.4 vdd, the ADC's reference for out, never gated |
+| ovl | digital out | high from a detected overload until the restore's release; pulses of t_hold every t_det + t_hold show an open lead |
 | en | digital in | high runs the channel, low holds xp, xn and out at vref with the core off |
 | vdd | supply | 1.35 to 1.8 V |
 | vss | supply | ground |
@@ -47,6 +50,44 @@ that out shows after the release. The load mirror is nfet_01v8_lvt at W/L 352/10
 res_high_po under each source. The low-threshold mirror leaves the pair's drains low enough for the
 kit's fs corner at 1.35 V, and the degeneration divides the power of the mirror's noise current by
 about 8. M6 and the Rz replica carry the same drop, so the pair's two drains sit at one voltage.
+
+### Fast restore
+
+An electrode-offset step reaches xp or xn through the 50 pF input capacitor almost whole (about
+260 mV of a 300 mV step), drives out to a rail and opens the loop. Without help only the forward
+current of a pseudo-resistor recharges the 56 pF of the input node, which takes seconds at tt and
+minutes at 0 C. The detector sbp_ovldet, inside sbp_settle, watches the OTA's input error. A small
+pfet_01v8_lvt pair (W 2 L 3, gates only, about 10 fF on each input) on a copy of the OTA's bias
+splits about 8 nA, and each side compares 4/3 of its current with a copy of the tail, so it trips
+where one device carries three quarters of the tail, at xp - xn of plus or minus n phiT ln 3. While
+either side is tripped a persistence count charges, and it discharges at half that rate otherwise,
+so an error that keeps changing sign (a loop chattering between the rails) still counts. When the
+count reaches its threshold after t_det, the edge of det pulls the hold timer back to zero, and
+sbp_settle holds xp, xn and out at vref for t_hold and releases them as at power-up. The detector
+runs only while run is high, and its count is cleared while held, so the hold's own clamp of the
+OTA never counts.
+
+| Figure (settle_det and settle_hold, `make blocks`, schematic settle cell) | tt | ss_cold | ff_hot | fs_hot |
+|---|---:|---:|---:|---:|
+| threshold of xp - xn, either sign, mV | 46.0 / 46.1 | 44.8 / 45.0 | 47.3 / 47.5 | 52.8 / 52.9 |
+| persistence t_det after a 260 mV error, us | 64 | 99 | 46 | 42 |
+| detector current while running, nA | 18.3 | 12.0 | 28.6 | 25.2 |
+| detector current while held or disabled, nA | 0.03 | 0.02 | 0.04 | 0.03 |
+| t_hold at 1.35 / 1.8 V, ms | 2.04 / 1.23 | 3.25 / 1.71 | 1.29 / 0.88 | 1.42 / 0.94 |
+
+Over 10 mismatch samples at tt the threshold spreads by a sigma of about 7 mV (32 to 64 mV,
+settle_det with `--samples 10`, schematic). A clipped R wave leaves about 2 mV of input error and a
+300 mV step about 260 mV, so the threshold has a wide margin each way. While the hold times, a
+1 Mohm res_high_po divider in sbp_settle stands beside sbp_vref, so that vref and the held nodes
+settle within tens of us of the charge that a restore dumps into vref. It draws 1.7 to 3.7 uA during
+the hold only (settle_hold's hold current at 1.35 and 1.8 V).
+
+![Fast restore after -300 mV on elec+ at tt: out - vref, run and ovl](restore_timing.png)
+
+The pin ovl rises with the detection and falls at the restore's release. A lead that comes off
+lets the input drift until the error passes the threshold, and the channel then restores every
+t_det + t_hold, which shows on ovl as pulses of t_hold. The recovery rows, the no-restore rows
+and their figures are in the characteristics below; the estep records under Recorded runs.
 
 ## Operating conditions
 
@@ -249,9 +290,13 @@ model/sbp_channel.sv solves the channel as three unknowns on a fixed time step: 
 xp and xn, each on its input capacitor, feedback capacitor (with the pseudo-resistor's a-b
 capacitance) and pseudo-resistor, and bridged by the pair's gate capacitance, and the OTA's
 output, a one-pole amplifier of A0 and GBW that stops at the rails. The pseudo-resistors are
-exponential in each direction, fitted through their conductance at 0 V and their current at
-+-0.3 V, so that a large electrode step recovers through their forward current as the
-transistors do. The input noise is a seeded sequence: a white floor and a 1/f corner at the OTA's
+exponential in each direction up to +-0.3 V, fitted through their conductance at 0 V and their
+current at +-0.3 V, and straight beyond with the slope there. The fast restore is modelled as
+built: while the model runs, a count rises while xp - xn stands beyond either threshold and falls
+at half that rate otherwise, and when it reaches t_det the model holds xp, xn and out at vref for
+t_hold and drives ovl high until the release. The thresholds and t_det come from settle_det, and
+t_hold from settle_restore (a restore's own hold from the running channel; settle_hold's hold
+after a supply ramp runs longer while the supply-rise reset decays). The input noise is a seeded sequence: a white floor and a 1/f corner at the OTA's
 input (a bank of twelve first-order filters, two a decade), and each pseudo-resistor's 4kTG.
 The bench `model` (model/model_bench.py) takes every parameter from block simulations at the
 corner, on the same header and extracted netlist as the channel's rows, runs the model in Icarus
@@ -287,9 +332,15 @@ model's.
 <!-- model:end -->
 
 The parameters come from the model bench in the `signoff run` at each corner; the figures below
-them are the model's own. C_G is what is left of Cp to ground once the bridge C_D is taken out,
-and it comes out negative. Both are fitted to the two measurements of core_ol (Cp and the swing
-that the pair carries from xn to xp), and only their sum and C_D enter the equations. The
+them are the model's own. C_G and C_D split the core's input capacitance (core_ol's cg_pf and
+cd_pf, open loop at 1 kHz): C_G is each input's capacitance to ground under a common-mode drive,
+and C_D the bridge between the inputs under a differential drive, less C_G / 2. Both are
+positive. The earlier split (Cp less the bridge seen from xn) came out negative, because xp takes
+more current from xn's swing than xn takes from xp's, mostly through M1's gate-drain capacitance
+to n1. With the new split the model's feedback factor agrees with the full measured matrix within
+0.004%, and its f_LP moved by 0.08%. The recovery row model_trec runs the estep bench's -300 mV step
+on elec+ in the model and on the transistors (the same netlist) and compares the two recovery
+times, both read on the bench's 0.1 ms record step. The
 headroom to the rails is where core_ol's open-loop output stops. The record's recovery time is
 measured to the output's linear range (100 mV inside the rails), and its gains are fitted to the
 ECG input over 1 to 3 s and over the last 2 s of the 10 s. The 20 s noise records (`make
@@ -341,17 +392,17 @@ with an ideal bias), core_ol runs the extracted core, and psrr the channel with 
 <!-- blocks:end -->
 
 The long records (ready, estep) run on the schematic core (`--schematic`), because the extracted
-core makes a 0.5 to 30 s transient about ten times slower. `benches/settle.py` fits the 20 Hz
-tone and the mean of out - vref in 50 ms windows that start every 1 ms. A window passes when the
-tone's gain is within 0.5 dB of 40 dB as a vector (the amplitude within 0.5 dB and the phase
-within 3.4 degrees, so that an inverted or a held output fails) and its mean within a bound of 100
-times the input's: 50 mV for ready and 100 mV for estep. Before the tone starts a window passes on
-its mean and a quiet output. The figure is the start of the first window from which on every
-window passes, counted from the end of the supply ramp or from en rising (ready) or from the step
-at 0.1 s (estep), and "none in 30 s" where the last window of the record fails. The vector test is
-strict: after an electrode step the inputs' common mode sits away from vref for a while, the
-pseudo-resistors conduct more and the high-pass corner stays above 1 Hz, which turns the 20 Hz
-phase by more than 3.4 degrees, so the channel counts as not ready until that has decayed.
+core makes a 0.5 to 1 s transient about ten times slower; the restore rows run the same estep
+bench on the extracted core for 0.3 s. `benches/settle.py` fits the 20 Hz tone, the mean of out -
+vref and the mean's slope in 50 ms windows that start every 1 ms. For ready a window passes when
+the tone's gain is within 0.5 dB of 40 dB as a vector (the amplitude within 0.5 dB and the phase
+within 3.4 degrees, so that an inverted or a held output fails) and its mean within 50 mV of 100
+times the input's. Before the tone starts a window passes on its mean and a quiet output. For
+estep a window passes on the tone's amplitude within 0.5 dB and its mean within 100 mV of vref,
+the figure counts at least to the last release (run rising), and run must be high at the end.
+The figure is the start of the first window from which on every window passes, counted from the
+end of the supply ramp or from en rising (ready) or from the step at 0.1 s (estep), and "none"
+where the last window of the record fails.
 
 <!-- records:begin -->
 | Run and figure | tt | ss_cold | ff_hot | fs_hot |
@@ -407,17 +458,23 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
 <!-- limits:begin -->
 - The high-pass corner follows the junction leakage of the pseudo-resistors, which halves for about
   every 6 C. It is 0.36 Hz at ff_hot, 0.41 Hz at fs_hot, 0.0031 Hz at tt and 7.5e-5 Hz at ss_cold
-  (hp_corner row, extracted core). At 0 C a corner that low leaves the recovery from an
-  electrode-offset step to the forward current of the pseudo-resistors, which falls with the
-  voltage across them. After +300 mV on elec+ the channel recovers in 5.5 s at tt and 4.4 s at
-  ss_cold, after -300 mV on elec+ in 10.4 s at tt and not within 30 s at ss_cold, and after +300
-  mV on elec- in 25.7 s at ss_cold (`make estep`, schematic core, recorded runs above). Much of
-  that time the output is back in range: the common mode of the inputs still sits away from vref,
-  the pseudo-resistors conduct far more than at 0 V, and the high-pass corner stays above 1 Hz
-  until it has decayed, which the recovery measure counts. The model's record shows this as a
-  loss of about 2 dB on the ECG beat at tt, ff_hot and fs_hot for the rest of its 10 s. A channel
-  that must recover within a second at 0 C needs a fast-restore mode that re-arms the settle hold
-  on overload, and that mode is not built.
+  (hp_corner row, extracted core). Large electrode steps no longer wait for the pseudo-resistors:
+  the restore brings the channel back in 1 to 5.5 ms (rows restore_elecp and restore_elecn). An
+  input step whose error stays under the detector's threshold (an electrode step between about 4
+  and 45 mV, which clips the output at 100 times) does not restore, and recovers through the
+  pseudo-resistors at the high-pass rate as before: seconds at tt, minutes at 0 C.
+- A step of both electrodes together (a common-mode step) moves xp and xn alike, leaves no input
+  error and does not restore. With +300 mV on both at fs_hot (1.35 V) the inputs sit about 0.26 V
+  above vref, outside the pair's input window, and the gain read -12 dB 0.15 s later (an estep run
+  with both steps, extracted core, outside the rows). The pseudo-resistors bring the common mode
+  back slowly.
+- After a restore at ff_hot and fs_hot the 20 Hz tone leads by 3 to 7 degrees for 15 to 130 ms
+  while its amplitude is within 0.5 dB (the estep bench's t_rec_vector_ms beside t_rec_ms). The
+  output's mean after any restore starts at minus the tone's value at the release, because the
+  input capacitors store that value, and returns at the high-pass rate.
+- A restore pulls vref by up to 0.2 V for tens of us, while the boost divider in sbp_settle
+  settles it. One channel does not see it, because its held nodes move with vref, but a
+  channel that shares this vref would.
 - Distortion grows with the output swing because the pseudo-resistor across Cf- sees the whole
   swing and conducts exponentially at its peaks. The thd row holds where it is set (ss_cold, 1.35
   V, 0.076% at most), but where that element conducts a hundred times more a 5 mVpp 100 Hz input
@@ -426,11 +483,10 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   there (`make model-linearity`). At fs_hot the channel therefore holds 1% only up to about 4 mVpp
   at 100 Hz, a case the specification does not set. At tt the two read 0.12% and 0.09%, and the
   model stays within 1% up to 9 mVpp.
-- After en rises at ff_hot and fs_hot the ready figure is 28 to 31 ms (71 ms with a 50 ms ramp),
-  while the power-up copy is ready at once (`make ready`, schematic core). The release itself is
-  clean there (hold_release row, -4.8 and -5.4 mV); in the first windows after the tone starts the
-  fitted gain sits up to 0.5 dB low and its phase up to 4.5 degrees ahead, which the vector test
-  counts.
+- After a 50 ms supply ramp at ff_hot the ready figure is 67 ms, while the other ramps, en rising
+  and every other corner read 0 to 2 ms (`make ready`, schematic core, with the restore detector and
+  the reference boost). In one of five mismatch samples at tt the release offset (70 mV) stays over
+  the ready figure's 50 mV bound, and the high-pass corner removes it in minutes.
 - ngspice leaves three things silent, and each figure accounts for them as follows. The noise bench
   adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each, with G
   from copies at the operating point of the channel, shaped by the channel), and the noise row

@@ -380,3 +380,66 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    tests/test_settle.py). The same runs showed a copy that failed its first post script never
    got its second: signoff runs post lines under `bash -e`, so each script's failure is now
    caught with `||` and the line still fails at its end.
+
+## Fast restore
+
+68. **The detector's 3:4 mirrors gave 0.93, not 4/3,** and the detector never tripped in the
+   channel (-300 mV on elec+, tt: ca stopped at 1.33 V). Cause: the mirrors were W 3 nf 3 against
+   W 4 nf 4, and the kit's model bins and narrows them differently (a lone op: 3.69 nA against
+   3.44 nA at one Vgs). Fix: every finger its own W 1 L 8 instance, three against four.
+69. **Counts on each comparator lost the race with PR-.** With 2.5 pF on ca and on cb (t_det
+   0.72 ms at tt) the forward current of PR- brought xn after xp within about 1 ms, and the loop
+   closed with out 0.2 V off vref and no error left to see (+300 mV on elec-, tt: mean 156 mV off
+   after 0.25 s). At ff_hot the loop chattered between the rails instead, the error changed sign
+   every 50 us and each side's count started again. Fix: one count cn, charged by a tail copy
+   while either comparator is tripped and discharged by a third of the tail always, on 0.4 pF
+   (t_det 42 to 99 us over the corners, settle_det).
+70. **A DC path from det to tc stopped Newton in the channel's operating point.** The loop det,
+   tc, hold, run, det has gain at DC; Newton failed and dynamic gmin stepping landed on a false
+   root of the res_xhigh_po divider (vref -0.7 V or +3.8 V; tran at tt read -127 dB). A nodeset on
+   det mended one deck and not the next. Fix: det's rising edge reaches Mrst through a 0.2 pF MIM,
+   and Mrp ends the pulse once the hold has begun, so there is no loop at DC.
+71. **The detector drew 9 nA while held.** Its references, switched off with the tail, conducted
+   backwards from the count nodes (pulled to vdd while held) into the tail and the pair. Fix: the
+   references sit on vdd and only the tail is switched.
+72. **A NOR latch for ovl flipped to "set" during the power-up hold** in the norestore bench at
+   its 0.2 ms step (one false pulse at tt). Nothing drives a latch's inputs during that hold, and
+   Newton took the other state after a large step; a plain ngspice run of the same deck, without
+   the ngbehavior=hsa that signoff's start-up file sets, did not show it. Fix: the restore flag is
+   a dynamic node on 0.2 pF with no regeneration, set by det and cleared at the release, while en
+   is low and while vdd rises.
+73. **The kit's res_xhigh_po divider jumped to a false solution across a restore's release** in the
+   estep bench at a 0.5 ms step (+300 mV on elec-, tt: vref 3.8 V, one divider node at -3e6 V).
+   Fix: the bench holds its step at 20 us.
+74. **After a restore at ff_hot the inputs were released 55 mV above vref.** A restore ties xp (56
+   pF, 0.26 V off) to vref, whose divider (about 6 Mohm on 124 pF with the held nodes) needs
+   0.74 ms a time constant, against a 0.9 ms hold at 1.8 V. Released above vref, both
+   pseudo-resistors conducted several times more and the 20 Hz gain read -0.5 dB and 7 degrees for
+   30 ms (restore_elecp at ff_hot: 26 ms). Fix: a res_high_po 2:3 divider of 1 Mohm stands beside
+   vref while the hold times (1.7 to 3.7 uA during the hold only, settle_hold), and the four steps
+   recover in 1 to 5.5 ms at every corner.
+75. **The recovery measure passed a restore inside its window.** A 50 ms window fits the tone
+   within 0.5 dB across a 2 to 4 ms hold, so t_rec read 1 ms where the release came at 1.5 to
+   4 ms. Fix: the estep record carries run, and the figure is at least the time to the last
+   release, with run high at the end. A drifting mean inside a window also turned into a phase
+   error of the fitted tone; the fit now has its own slope term.
+76. **The phase after a restore at the hot corners.** At ff_hot and fs_hot the 20 Hz tone leads by
+   3 to 7 degrees for 15 to 130 ms after the release, with the amplitude within 0.5 dB. The likely
+   cause, not isolated by its own run, is PR- biased into conduction by the output's mean, which
+   starts at minus the tone's value at the release (up to 100 mV here). The restore rows judge the
+   amplitude and the mean, and the bench prints the vector figure beside them (t_rec_vector_ms).
+77. **The model's C_G came out negative** (-1.47 pF at tt). Cause: it was Cp less the bridge seen
+   from xn, and xp takes 6.90 pF of current per volt of xn's swing while xn takes 4.90 pF per volt
+   of xp's, mostly through M1's gate-drain capacitance to n1. Fix: core_ol splits the capacitance
+   from a common-mode and a differential drive of the open-loop core (C_G 0.30 pF, C_D 5.90 pF at
+   tt), and the model bench stops if either is negative.
+78. **The model's recovery ran 15 to 26% off the transistors'** with the hold taken from
+   settle_hold. Cause: settle_hold's hold follows a supply ramp, and the supply-rise reset still
+   holds the timer back there (1.62 against 1.43 ms at tt), while the estep bench at its default
+   tolerance read the restore's hold 0.5 ms long (1.92 ms). Fix: settle_restore times a restore
+   from the running channel, and estep runs at trtol = 1: the two agree within the record's
+   0.1 ms step at every corner.
+79. **The model's 10 s record at ff_hot did not restore** (no ovl pulse, 37.3 dB over its last 2 s).
+   Cause: the exponential pseudo-resistor, extrapolated past the 0.3 V of its sweep, passed
+   milliamps at 1 V and brought xn after xp within microseconds, before the count could trip.
+   Fix: straight beyond 0.3 V with the slope there.
