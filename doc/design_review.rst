@@ -165,9 +165,9 @@ rows run ``signoff run``).
        open, so a detector on the output level or on n1 restores on every beat. A 100 Hz tone cannot
        show it.
      - serious
-     - The detector senses the input error with a threshold of 45 to 53 mV each way over the corners
-       (settle_det, sigma about 7 mV over mismatch), where a clipped 5 mV R wave leaves about 2 mV,
-       with no DC path and about 10 fF on xp and on xn.
+     - The detector senses the input error with a threshold of 28 to 33 mV each way over the corners
+       (settle_det, sigma about 7 mV over 10 mismatch samples at tt), where a clipped 5 mV R wave
+       leaves about 2 mV, with no DC path and about 10 fF on xp and on xn.
      - Rows norestore (the McSharry beat with 3 and 5 mV R waves of either polarity and 0.5 mV of 0.3
        Hz wander, 1.35 V, every corner) and norestore_mismatch (the same over 20 samples at tt); the
        datasheet's largest unclipped R wave.

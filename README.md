@@ -42,7 +42,7 @@ the characteristics, the noise budget, the gain error, the curves and the known 
  en --------------------------------> sbp_core en (bias and first stage)
  en --> sbp_settle --enc (run)------> sbp_core run (second stage), after the hold
         (holds xp, xn, out at vref while en is low and for t_hold after the supply stops rising,
-         or after sbp_ovldet has seen |xp - xn| above ~45 mV for t_det)
+         or after sbp_ovldet has seen |xp - xn| above ~30 mV for t_det)
         sbp_ovldet (in sbp_settle, on xp and xn, biased from vbp) --> ovl
  sbp_vref --> vref = 0.4 vdd (a pin too, never gated)
 ```

@@ -58,10 +58,11 @@ An electrode-offset step reaches xp or xn through the 50 pF input capacitor almo
 current of a pseudo-resistor recharges the 56 pF of the input node, which takes seconds at tt and
 minutes at 0 C. The detector sbp_ovldet, inside sbp_settle, watches the OTA's input error. A small
 pfet_01v8_lvt pair (W 2 L 3, gates only, about 10 fF on each input) on a copy of the OTA's bias
-splits about 8 nA, and each side compares 4/3 of its current with a copy of the tail, so it trips
-where one device carries three quarters of the tail, at xp - xn of plus or minus n phiT ln 3. While
-either side is tripped a persistence count charges, and it discharges at half that rate otherwise,
-so an error that keeps changing sign (a loop chattering between the rails) still counts. When the
+splits about 8 nA, and each side compares 3/2 of its current with a copy of the tail, so it trips
+where one device carries two thirds of the tail, at xp - xn of plus or minus n phiT ln 2. While
+either side is tripped a persistence count charges at 5/6 of the tail, and a sixth of the tail
+discharges it always, so an error that keeps changing sign (a loop chattering between the rails,
+which a +300 mV step on elec- sets off at ff_hot) still counts. When the
 count reaches its threshold after t_det, the edge of det pulls the hold timer back to zero, and
 sbp_settle holds xp, xn and out at vref for t_hold and releases them as at power-up. The detector
 runs only while run is high, and its count is cleared while held, so the hold's own clamp of the
@@ -69,20 +70,28 @@ OTA never counts.
 
 | Figure (settle_det and settle_hold, `make blocks`, schematic settle cell) | tt | ss_cold | ff_hot | fs_hot |
 |---|---:|---:|---:|---:|
-| threshold of xp - xn, either sign, mV | 46.0 / 46.1 | 44.8 / 45.0 | 47.3 / 47.5 | 52.8 / 52.9 |
-| persistence t_det after a 260 mV error, us | 64 | 99 | 46 | 42 |
-| detector current while running, nA | 18.3 | 12.0 | 28.6 | 25.2 |
-| detector current while held or disabled, nA | 0.03 | 0.02 | 0.04 | 0.03 |
+| threshold of xp - xn, either sign, mV | 28.7 / 28.7 | 28.2 / 28.3 | 29.1 / 29.2 | 33.2 / 33.3 |
+| persistence t_det after a 260 mV error, us | 65 | 99 | 47 | 42 |
+| detector current while running, nA | 19.6 | 12.8 | 30.6 | 26.9 |
+| detector current while held, nA | 0.03 | 0.03 | 0.05 | 0.04 |
 | t_hold at 1.35 / 1.8 V, ms | 2.04 / 1.23 | 3.25 / 1.71 | 1.29 / 0.88 | 1.42 / 0.94 |
 
-Over 10 mismatch samples at tt the threshold spreads by a sigma of about 7 mV (32 to 64 mV,
-settle_det with `--samples 10`, schematic). A clipped R wave leaves about 2 mV of input error and a
+Over 10 mismatch samples at tt the threshold spreads by a sigma of about 7 mV (8 to 41 mV,
+settle_det with `--samples 10`, schematic settle cell and extracted core). A clipped R wave leaves about 2 mV of input error and a
 300 mV step about 260 mV, so the threshold has a wide margin each way. While the hold times, a
 1 Mohm res_high_po divider in sbp_settle stands beside sbp_vref, so that vref and the held nodes
 settle within tens of us of the charge that a restore dumps into vref. It draws 1.7 to 3.7 uA during
 the hold only (settle_hold's hold current at 1.35 and 1.8 V).
 
 ![Fast restore after -300 mV on elec+ at tt: out - vref, run and ovl](restore_timing.png)
+
+At 1.35 V out has 0.54 V of vref below it and 0.81 V above it. The open-loop core stops 51 to 68 mV
+above vss and within 0.1 mV of vdd (the model bench's swing runs at ss_cold and fs_hot, extracted
+core), so with 0.1 V kept for the output devices' saturation the largest R wave passed unclipped
+is about 3.7 mV downward and 7 mV upward, and 3.0 mV downward in a part whose release offset is
+-90 mV (the worst of hold_release_mismatch's 20 samples at fs_hot). A larger downward R wave clips
+for part of the beat (the norestore row's -5 mV beat reaches the rail at tt and ss_cold), and the
+channel still does not restore, because the input error then stays near 2 mV.
 
 The pin ovl rises with the detection and falls at the restore's release. A lead that comes off
 lets the input drift until the error passes the threshold, and the channel then restores every
@@ -461,17 +470,18 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   (hp_corner row, extracted core). Large electrode steps no longer wait for the pseudo-resistors:
   the restore brings the channel back in 1 to 5.5 ms (rows restore_elecp and restore_elecn). An
   input step whose error stays under the detector's threshold (an electrode step between about 4
-  and 45 mV, which clips the output at 100 times) does not restore, and recovers through the
+  and 30 mV, which clips the output at 100 times) does not restore, and recovers through the
   pseudo-resistors at the high-pass rate as before: seconds at tt, minutes at 0 C.
 - A step of both electrodes together (a common-mode step) moves xp and xn alike, leaves no input
   error and does not restore. With +300 mV on both at fs_hot (1.35 V) the inputs sit about 0.26 V
   above vref, outside the pair's input window, and the gain read -12 dB 0.15 s later (an estep run
   with both steps, extracted core, outside the rows). The pseudo-resistors bring the common mode
   back slowly.
-- After a restore at ff_hot and fs_hot the 20 Hz tone leads by 3 to 7 degrees for 15 to 130 ms
-  while its amplitude is within 0.5 dB (the estep bench's t_rec_vector_ms beside t_rec_ms). The
-  output's mean after any restore starts at minus the tone's value at the release, because the
-  input capacitors store that value, and returns at the high-pass rate.
+- The output's mean after a restore starts at minus the input's value at the release (up to 100
+  mV with the estep bench's 1 mV tone), because the input capacitors store that value, and returns
+  at the high-pass rate. The restore rows judge the tone's amplitude and that mean; the estep
+  bench also prints the vector figure (t_rec_vector_ms), which reads the same at every corner with
+  the final sizes (the rows' runs and `make estep`).
 - A restore pulls vref by up to 0.2 V for tens of us, while the boost divider in sbp_settle
   settles it. One channel does not see it, because its held nodes move with vref, but a
   channel that shares this vref would.
@@ -498,8 +508,11 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   nA simulated, vref_op on the schematic). The power row is set at tt, where the two agree.
 - The model leaves out the input common-mode range of the OTA (0.14 to 0.86 V at tt and 1.35 V,
   headroom row's run, extracted core), the leakage and noise of the settle switches, and the second
-  stage's own pole and output impedance. It reads the large-step recovery within an order of
-  magnitude of the transistors, not to a percent. Its gain matches the transistors within 0.02 dB,
+  stage's own pole and output impedance. Its recovery through a restore agrees with the
+  transistors' within the 0.1 ms step of the records (row model_trec), because both are t_det plus
+  the hold, but without a restore (a step under the threshold) it reads the recovery through the
+  pseudo-resistors to an order of magnitude only: straight past 0.3 V, its elements pass less
+  current than the transistors' at large voltages. Its gain matches the transistors within 0.02 dB,
   and its f_LP sits 6 to 7% under theirs: the model's f_LP is its loop's crossing (beta GBW), while
   the transistors' corner lies that far above their own loop crossing (stab bench, tt: the loop
   crosses at 2.5 kHz, the ac corner is 2.7 kHz).

@@ -428,6 +428,8 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    cause, not isolated by its own run, is PR- biased into conduction by the output's mean, which
    starts at minus the tone's value at the release (up to 100 mV here). The restore rows judge the
    amplitude and the mean, and the bench prints the vector figure beside them (t_rec_vector_ms).
+   With the reference boost (note 74) and the final detector (note 80) the two figures agree at
+   every corner.
 77. **The model's C_G came out negative** (-1.47 pF at tt). Cause: it was Cp less the bridge seen
    from xn, and xp takes 6.90 pF of current per volt of xn's swing while xn takes 4.90 pF per volt
    of xp's, mostly through M1's gate-drain capacitance to n1. Fix: core_ol splits the capacitance
@@ -443,3 +445,21 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    Cause: the exponential pseudo-resistor, extrapolated past the 0.3 V of its sweep, passed
    milliamps at 1 V and brought xn after xp within microseconds, before the count could trip.
    Fix: straight beyond 0.3 V with the slope there.
+80. **The 45 mV threshold missed a chattering loop.** After +300 mV on elec- at ff_hot (`make
+   estep`, schematic core) the loop chattered between the rails for the whole 1 s record with no
+   restore (gain -19.5 dB at the end): the input error peaked at 50 to 65 mV every 80 us, a few mV
+   past the comparators' threshold, and they never tripped. Fix: each side trips where one device
+   carries 2/3 of the tail (n phiT ln 2, 28 to 33 mV over the corners) and the count discharges at
+   a sixth of the tail; that record now restores in 1 ms. The threshold's lowest over 10 mismatch
+   samples at tt is 8 mV, four times the error of a clipped 5 mV R wave (rows norestore and
+   norestore_mismatch).
+81. **ngspice stalled in settle_hold at the crossing ss_rc_low** with the detector's 3:4 sizes (30
+   minutes at each supply without finishing, `make crossings`). With the final sizes the same run
+   takes under a minute. The cause was not found.
+82. **Three runs of the first full sign-off failed in ngspice, not in the design.** The norestore
+   bench's operating point with en low sent the kit's res_xhigh_po into an overflow during gmin
+   stepping at ss_cold ("1.2e+249 out of range for ^"), one of its mismatch samples stopped on a
+   too small time step at 1.2 s, and settle_restore's operating point with en low fell back to a
+   transient one at ss_cold, which left the hold timing. Fix: norestore starts from the running
+   operating point and pulses en low for 0.5 ms, with 0.1 ms steps at trtol = 1; settle_restore
+   starts from a 10 us power-up and steps at 0.5 s, when the supply-rise reset has faded.
