@@ -4,7 +4,7 @@ CONFIG := signoff/skybiopot.toml
 VENV := .venv
 PY := $(VENV)/bin/python
 # The benches of the rows (signoff/skybiopot.limits.toml).
-ROW_BENCHES := tran ac noise cmrr thd power stab startup nef
+ROW_BENCHES := tran ac noise cmrr thd power stab startup nef estep norestore
 # The locked corners.
 CORNERS := tt ss_cold ff_hot fs_hot
 

@@ -6,7 +6,8 @@ skybiopot estep: recovery of the channel after a 300 mV electrode step
 * estep_ovl.txt. benches/settle.py fits the 20 Hz tone and the mean in 50 ms windows: t_rec_ms is
 * the start of the first window from which on every window has the tone's amplitude within 0.5 dB
 * of 40 dB and its mean within 100 mV of vref, and at least the last release (run rising); run
-* must be high at the end. t_rec_vector_ms judges the tone's phase too (printed only).
+* must be high at the end; a record that ends unready gives its length after the step as a lower
+* bound, so that the rows fail on a figure. t_rec_vector_ms judges the tone's phase too (printed only).
 .include cells/sbp_core.spice
 .include cells/sbp_channel.spice
 .param stepp = 0

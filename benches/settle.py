@@ -21,8 +21,9 @@ RUN_HIGH = 0.5
 
 USAGE = ("usage: settle.py FILE --t0 SECONDS|@FILE [--vin-ref SECONDS|@FILE] [--until SECONDS]\n"
          "                 [--gain 100] [--offset-mv 50] [--window 0.05] [--freq 20] [--amplitude]\n"
-         "                 [--name t_ready]\n"
-         "  --amplitude judges the tone's amplitude alone, not its phase")
+         "                 [--at-least] [--name t_ready]\n"
+         "  --amplitude judges the tone's amplitude alone, not its phase\n"
+         "  --at-least prints the record's length after t0 when it ends unready")
 
 
 class RecordError(Exception):
@@ -233,6 +234,7 @@ def main(argv):
             "--offset-mv": "50", "--window": "0.05", "--freq": "20"}
     path = None
     phase = True
+    at_least = False
     try:
         while args:
             a = args.pop(0)
@@ -241,6 +243,8 @@ def main(argv):
                 return 0
             if a == "--amplitude":
                 phase = False
+            elif a == "--at-least":
+                at_least = True
             elif a in opts:
                 if not args:
                     raise UsageError(f"{a} needs a value")
@@ -279,7 +283,12 @@ def main(argv):
         held = len(rows[0]) == 4 and rows[-1][3] < RUN_HIGH
         print(f"settle.py: {path}: not ready at the end of the record; "
               + ("run is low (held)" if held else f"last {last.describe(gain)}"), file=sys.stderr)
-        return 1
+        if not at_least:
+            return 1
+        # a lower bound, so that a row fails on a figure rather than on a missing one
+        t = rows[-1][0] - t0
+        print(f"settle.py: {opts['--name']}_ms is at least the record's {t * 1e3:.6g} ms after t0",
+              file=sys.stderr)
     print(f"{opts['--name']}_ms = {t * 1e3:.6g}")
     return 0
 

@@ -279,11 +279,10 @@ def records_table(sim):
     steps = ["stepp=0.3", "stepp=-0.3", "stepn=0.3", "stepn=-0.3"]
 
     def recovery(folder):
-        # t_rec_ms, or none when its judge found the record's end not ready (the vector judge that
-        # follows it may say so too, and is not this figure)
+        # t_rec_ms, or none where it is only the record's length (settle.py --at-least)
         post = run_logs(folder, "post.log")
         text = post.read_text()
-        if "t_rec_ms = " not in text and "not ready at the end of the record" in text:
+        if "t_rec_ms is at least" in text:
             return "none in 1 s"
         return ms(figures(post, ["t_rec_ms"])["t_rec_ms"])
 

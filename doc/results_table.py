@@ -12,7 +12,7 @@ MARKERS = {"results": ("<!-- results:begin -->", "<!-- results:end -->"),
            "characteristics": ("<!-- characteristics:begin -->", "<!-- characteristics:end -->")}
 # values.csv's netlist column in this design's words (sbp_core is the one drawn block)
 NETLIST = {"schematic": "extracted core, other blocks schematic", "configured": "extracted core"}
-MODEL_ROWS = {"model_flp", "model_gain"}
+MODEL_ROWS = {"model_flp", "model_gain", "model_trec"}
 MODEL_NETLIST = "model, parameters from the extracted core's block runs"
 
 

@@ -352,3 +352,15 @@ def test_amplitude_alone_passes_a_phase_error(tmp_path):
     assert run(p, "--t0", "0.2").returncode == 1
     done = run(p, "--t0", "0.2", "--amplitude", "--name", "t_rec")
     assert done.returncode == 0 and done.stdout.strip() == "t_rec_ms = 0"
+
+
+def test_at_least_gives_the_record_length_when_held(tmp_path):
+    # held from 1.2 s to the record's end at 1.5 s: no figure, or with --at-least the 1.3 s from
+    # t0 = 0.2 s to the end as a lower bound; a ready record is not changed by the option
+    p = write4(tmp_path, with_run(rows(), 1.2, 2.0))
+    assert run(p, "--t0", "0.2", "--name", "t_rec").returncode == 1
+    done = run(p, "--t0", "0.2", "--at-least", "--name", "t_rec")
+    assert done.returncode == 0 and done.stdout.strip() == "t_rec_ms = 1300"
+    assert "at least" in done.stderr
+    ready = write4(tmp_path, with_run(rows()), "ready4.txt")
+    assert run(ready, "--t0", "0.2", "--at-least", "--name", "t_rec").stdout.strip() == "t_rec_ms = 0"

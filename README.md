@@ -81,20 +81,25 @@ extracted core and the schematic blocks at the same corner.
 | function_tt | >= 39.5 <= 40.5 | dB | 39.85 | - | - | - | extracted core, other blocks schematic | met on the schematic |
 | function | >= 39.5 <= 40.5 | dB | 39.85 | 39.85 | 39.71 | 39.67 | extracted core, other blocks schematic | met on the schematic |
 | gain | >= 39.5 <= 40.5 | dB | 39.85 | 39.85 | 39.85 | 39.79 | extracted core, other blocks schematic | met on the schematic |
-| hp_corner | <= 0.5 | Hz | 0.003119 | 7.487e-05 | 0.3631 | 0.411 | extracted core, other blocks schematic | met on the schematic |
-| lp_corner | >= 1000 | Hz | 2667 | 2073 | 3541 | 3255 | extracted core, other blocks schematic | met on the schematic |
-| noise | <= 5 | uV | 1.477 | 1.457 | 2.157 | 2.192 | extracted core, other blocks schematic | met on the schematic |
-| cmrr | >= 50 | dB | 82.17 to 116.9 (20 samples, vdd=1.35) | 79.67 to 87.31 (20 samples, vdd=1.35) | 73.87 to 103.9 (20 samples, vdd=1.35) | 60.35 to 90.3 (20 samples, vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
-| thd | <= 1 | % | - | 0.06739 to 0.07628 (20 samples) | - | - | extracted core, other blocks schematic | met on the schematic |
-| power | <= 21 | uW | 7.815 | - | - | - | extracted core, other blocks schematic | met on the schematic |
-| pm | >= 60 | deg | 87.27 | 87.57 | 86.89 | 87.81 | extracted core, other blocks schematic | met on the schematic |
+| hp_corner | <= 0.5 | Hz | 0.003117 | 7.756e-05 | 0.3631 | 0.411 | extracted core, other blocks schematic | met on the schematic |
+| lp_corner | >= 1000 | Hz | 2667 | 2073 | 3540 | 3260 | extracted core, other blocks schematic | met on the schematic |
+| noise | <= 5 | uV | 1.477 | 1.457 | 2.157 | 2.193 | extracted core, other blocks schematic | met on the schematic |
+| cmrr | >= 50 | dB | 82.1 to 116.8 (20 samples, vdd=1.35) | 79.91 to 87.29 (20 samples, vdd=1.35) | 73.66 to 104.2 (20 samples, vdd=1.35) | 59.97 to 92.45 (20 samples, vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
+| thd | <= 1 | % | - | 0.06757 to 0.07682 (20 samples) | - | - | extracted core, other blocks schematic | met on the schematic |
+| power | <= 21 | uW | 7.845 | - | - | - | extracted core, other blocks schematic | met on the schematic |
+| pm | >= 60 | deg | 87.27 | 87.57 | 86.89 | 87.82 | extracted core, other blocks schematic | met on the schematic |
 | startup | <= 1 | ms | 0.003777 | 0.005564 | 0.002517 | 0.003365 | extracted core | met |
-| model_flp | <= 15 | % | 6.63 | 5.998 | 7.14 | 6.082 | model, parameters from the extracted core's block runs | met on the schematic |
-| nef (stretch) | <= 5 |  | 3.766 | - | - | - | extracted core, other blocks schematic | met on the schematic (stretch) |
-| headroom (project's own) | >= 100 | mV | 318.7 (vdd=1.35) | 217.3 (vdd=1.35) | 264.9 (vdd=1.35) | 160.1 (vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
-| hold_release (project's own) | >= -100 <= 100 | mV | -3.889 to -3.064 (vdd=1.35, vdd=1.8) | -3.031 to -1.8 (vdd=1.35, vdd=1.8) | -4.765 to -4.561 (vdd=1.35, vdd=1.8) | -5.424 to -4.457 (vdd=1.35, vdd=1.8) | extracted core, other blocks schematic | met on the schematic |
-| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -81.88 to 72.5 (20 samples, vdd=1.35) | -77.33 to 72.82 (20 samples, vdd=1.35) | -88.51 to 72.59 (20 samples, vdd=1.35) | -90.17 to 71.29 (20 samples, vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
+| model_flp | <= 15 | % | 6.662 | 6.037 | 7.217 | 6.33 | model, parameters from the extracted core's block runs | met on the schematic |
+| nef (stretch) | <= 5 |  | 3.774 | - | - | - | extracted core, other blocks schematic | met on the schematic (stretch) |
+| headroom (project's own) | >= 100 | mV | 318.8 (vdd=1.35) | 215.5 (vdd=1.35) | 264.9 (vdd=1.35) | 160.1 (vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
+| hold_release (project's own) | >= -100 <= 100 | mV | -3.829 to -3.08 (vdd=1.35, vdd=1.8) | -2.969 to -1.851 (vdd=1.35, vdd=1.8) | -4.593 to -4.419 (vdd=1.35, vdd=1.8) | -5.215 to -4.623 (vdd=1.35, vdd=1.8) | extracted core, other blocks schematic | met on the schematic |
+| hold_release_mismatch (project's own) | >= -100 <= 100 | mV | -81.9 to 72.5 (20 samples, vdd=1.35) | -77.37 to 72.77 (20 samples, vdd=1.35) | -88.23 to 72.66 (20 samples, vdd=1.35) | -90.2 to 71.11 (20 samples, vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
 | model_gain (project's own) | >= 39.5 <= 40.5 | dB | 39.87 | 39.86 | 39.87 | 39.8 | model, parameters from the extracted core's block runs | met on the schematic |
+| restore_elecp (project's own) | <= 20 | ms | 1.5 to 1.5 (stepp=-0.3, stepp=0.3, trec=0.3) | 2.7 to 2.7 (stepp=-0.3, stepp=0.3, trec=0.3) | 0.9 to 0.9 (stepp=-0.3, stepp=0.3, trec=0.3) | 1.3 to 1.3 (stepp=-0.3, stepp=0.3, trec=0.3) | extracted core, other blocks schematic | met on the schematic |
+| restore_elecn (project's own) | <= 20 | ms | 1.5 to 2 (stepn=-0.3, stepn=0.3, trec=0.3) | 2.7 to 2.7 (stepn=-0.3, stepn=0.3, trec=0.3) | 0.9 to 0.9 (stepn=-0.3, stepn=0.3, trec=0.3) | 1.3 to 1.3 (stepn=-0.3, stepn=0.3, trec=0.3) | extracted core, other blocks schematic | met on the schematic |
+| norestore (project's own) | >= 0 <= 0 |  | 0 (vdd=1.35) | 0 (vdd=1.35) | 0 (vdd=1.35) | 0 (vdd=1.35) | extracted core, other blocks schematic | met on the schematic |
+| norestore_mismatch (project's own) | >= 0 <= 0 |  | 0 to 0 (20 samples, vdd=1.35) | - | - | - | extracted core, other blocks schematic | met on the schematic |
+| model_trec (project's own) | <= 25 | % | 6.7 | 0.01852 | 0.05556 | 0.03846 | model, parameters from the extracted core's block runs | met on the schematic |
 <!-- results:end -->
 
 The drawn core alone (`signoff run signoff/sbp_core.toml`) passes DRC, LVS and its row core_gbw
@@ -102,7 +107,9 @@ at the same four corners. The planted faults (`tests/faults/`) are caught, each 
 configuration. One unit too many in Cf- fails the gain row (33.93 dB at fs_hot, extracted core)
 and the model's gain row (33.94 dB at fs_hot, model), because the model bench counts the units
 again. The start-up device drawn without its drain contact fails the start-up row (11.99 ms at
-ss_cold, extracted core), and one pair finger on the wrong gate fails LVS of the core. These
+ss_cold, extracted core), one pair finger on the wrong gate fails LVS of the core, and the restart device's gate on the
+restore flag (the channel then stays held after its first restore) fails the row restore_elecp
+(a record that ends held gives its length, 200 ms, as the figure). These
 figures come from the faults' runs in the same `signoff run`.
 
 ## Use

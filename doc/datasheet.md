@@ -77,8 +77,9 @@ OTA never counts.
 | t_hold at 1.35 / 1.8 V, ms | 2.04 / 1.23 | 3.25 / 1.71 | 1.29 / 0.88 | 1.42 / 0.94 |
 
 Over 10 mismatch samples at tt the threshold spreads by a sigma of about 7 mV (8 to 41 mV,
-settle_det with `--samples 10`, schematic settle cell and extracted core). A clipped R wave leaves about 2 mV of input error and a
-300 mV step about 260 mV, so the threshold has a wide margin each way. While the hold times, a
+settle_det with `--samples 10`, schematic settle cell and extracted core). A clipped R wave
+leaves about 2 mV of input error and a 300 mV step about 260 mV, so the threshold has a margin
+each way. While the hold times, a
 1 Mohm res_high_po divider in sbp_settle stands beside sbp_vref, so that vref and the held nodes
 settle within tens of us of the charge that a restore dumps into vref. It draws 1.7 to 3.7 uA during
 the hold only (settle_hold's hold current at 1.35 and 1.8 V).
@@ -127,20 +128,25 @@ samples where a row has them). The netlist column says where each figure comes f
 | Transient gain of the whole channel, 20 Hz tone over 300 mV electrode offset, typical | tt | 39.85 | 39.85 | 39.85 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
 | Transient gain of the whole channel, 20 Hz tone over 300 mV electrode offset | tt, ss_cold, ff_hot, fs_hot | 39.67 | 39.85 | 39.85 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
 | Gain at 20 Hz, 40 dB within 0.5 dB, extracted core in the channel | tt, ss_cold, ff_hot, fs_hot | 39.79 | 39.85 | 39.85 | dB | >= 39.5 <= 40.5 | extracted core, other blocks schematic |
-| High-pass -3 dB corner | tt, ss_cold, ff_hot, fs_hot | 7.487e-05 | 0.003119 | 0.411 | Hz | <= 0.5 | extracted core, other blocks schematic |
-| Low-pass -3 dB corner into the 1 pF sampling load | tt, ss_cold, ff_hot, fs_hot | 2073 | 2667 | 3541 | Hz | >= 1000 | extracted core, other blocks schematic |
-| Input-referred noise, 0.5 Hz to 1 kHz, 10 kohm source resistors included, rms | tt, ss_cold, ff_hot, fs_hot | 1.457 | 1.477 | 2.192 | uV | <= 5 | extracted core, other blocks schematic |
-| CMRR at 50 Hz, worst mismatch sample, at 1.35 V, every corner | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, 20 mismatch samples at each | 60.35 | 91.1 | 116.9 | dB | >= 50 | extracted core, other blocks schematic |
-| THD for a 5 mVpp 100 Hz input, 1.35 V, slow, 0 C, every mismatch sample | ss_cold, 20 mismatch samples at each | 0.06739 | - | 0.07628 | % | <= 1 | extracted core, other blocks schematic |
-| Total supply power, enabled, typical | tt | 7.815 | 7.815 | 7.815 | uW | <= 21 | extracted core, other blocks schematic |
-| Phase margin of the feedback loop in the channel, 1 pF load | tt, ss_cold, ff_hot, fs_hot | 86.89 | 87.27 | 87.81 | deg | >= 60 | extracted core, other blocks schematic |
+| High-pass -3 dB corner | tt, ss_cold, ff_hot, fs_hot | 7.756e-05 | 0.003117 | 0.411 | Hz | <= 0.5 | extracted core, other blocks schematic |
+| Low-pass -3 dB corner into the 1 pF sampling load | tt, ss_cold, ff_hot, fs_hot | 2073 | 2667 | 3540 | Hz | >= 1000 | extracted core, other blocks schematic |
+| Input-referred noise, 0.5 Hz to 1 kHz, 10 kohm source resistors included, rms | tt, ss_cold, ff_hot, fs_hot | 1.457 | 1.477 | 2.193 | uV | <= 5 | extracted core, other blocks schematic |
+| CMRR at 50 Hz, worst mismatch sample, at 1.35 V, every corner | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, 20 mismatch samples at each | 59.97 | 91.09 | 116.8 | dB | >= 50 | extracted core, other blocks schematic |
+| THD for a 5 mVpp 100 Hz input, 1.35 V, slow, 0 C, every mismatch sample | ss_cold, 20 mismatch samples at each | 0.06757 | - | 0.07682 | % | <= 1 | extracted core, other blocks schematic |
+| Total supply power, enabled, typical | tt | 7.845 | 7.845 | 7.845 | uW | <= 21 | extracted core, other blocks schematic |
+| Phase margin of the feedback loop in the channel, 1 pF load | tt, ss_cold, ff_hot, fs_hot | 86.89 | 87.27 | 87.82 | deg | >= 60 | extracted core, other blocks schematic |
 | Bias start-up time after supply ramp or enable | tt, ss_cold, ff_hot, fs_hot | 0.002517 | 0.003777 | 0.005564 | ms | <= 1 | extracted core |
-| Real-number model's upper -3 dB frequency against the transistors', same corner | tt, ss_cold, ff_hot, fs_hot | 5.998 | 6.63 | 7.14 | % | <= 15 | model, parameters from the extracted core's block runs |
-| Noise efficiency factor, total supply current, source resistors shorted (stretch) | tt | 3.766 | 3.766 | 3.766 |  | <= 5 | extracted core, other blocks schematic |
-| Least Vds - Vdsat of the core's saturated devices in the channel's quiescent point, 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35 | 160.1 | 318.7 | 318.7 | mV | >= 100 | extracted core, other blocks schematic |
-| out - vref 0.5 ms after the settle switches release the channel, at most 100 mV so that a +-0.25 V swing stays inside the output range at 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, vdd=1.8 | -5.424 | -3.477 | -1.8 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
-| The same over 20 mismatch samples at 1.35 V: the OTA's offset times the noise gain | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, 20 mismatch samples at each | -90.17 | 4.533 | 72.82 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
+| Real-number model's upper -3 dB frequency against the transistors', same corner | tt, ss_cold, ff_hot, fs_hot | 6.037 | 6.662 | 7.217 | % | <= 15 | model, parameters from the extracted core's block runs |
+| Noise efficiency factor, total supply current, source resistors shorted (stretch) | tt | 3.774 | 3.774 | 3.774 |  | <= 5 | extracted core, other blocks schematic |
+| Least Vds - Vdsat of the core's saturated devices in the channel's quiescent point, 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35 | 160.1 | 318.8 | 318.8 | mV | >= 100 | extracted core, other blocks schematic |
+| out - vref 0.5 ms after the settle switches release the channel, at most 100 mV so that a +-0.25 V swing stays inside the output range at 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, vdd=1.8 | -5.215 | -3.455 | -1.851 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
+| The same over 20 mismatch samples at 1.35 V: the OTA's offset times the noise gain | tt, ss_cold, ff_hot, fs_hot, vdd=1.35, 20 mismatch samples at each | -90.2 | 4.53 | 72.77 | mV | >= -100 <= 100 | extracted core, other blocks schematic |
 | Real-number model's gain at 20 Hz, its own response, parameters from the corner's block runs | tt, ss_cold, ff_hot, fs_hot | 39.8 | 39.87 | 39.87 | dB | >= 39.5 <= 40.5 | model, parameters from the extracted core's block runs |
+| Recovery after a +-300 mV step on elec+: the 20 Hz tone's gain within 0.5 dB and the window's mean within 100 mV of vref for good, and the last release (run rising) counted | tt, ss_cold, ff_hot, fs_hot, stepp=-0.3, stepp=0.3, trec=0.3 | 0.9 | 1.5 | 2.7 | ms | <= 20 | extracted core, other blocks schematic |
+| The same after a +-300 mV step on elec- | tt, ss_cold, ff_hot, fs_hot, stepn=-0.3, stepn=0.3, trec=0.3 | 0.9 | 1.75 | 2.7 | ms | <= 20 | extracted core, other blocks schematic |
+| ovl pulses with 3 and 5 mV R waves of either polarity and 0.5 mV of 0.3 Hz wander, four beats after en rises, 1.35 V | tt, ss_cold, ff_hot, fs_hot, vdd=1.35 | 0 | 0 | 0 |  | >= 0 <= 0 | extracted core, other blocks schematic |
+| The same over 20 mismatch samples at tt, 1.35 V | tt, vdd=1.35, 20 mismatch samples at each | 0 | 0 | 0 |  | >= 0 <= 0 | extracted core, other blocks schematic |
+| Real-number model's recovery time after -300 mV on elec+ against the transistors', detector and hold from the corner's block runs | tt, ss_cold, ff_hot, fs_hot | 0.01852 | 6.7 | 6.7 | % | <= 25 | model, parameters from the extracted core's block runs |
 <!-- characteristics:end -->
 
 The supply current is 5.21 uA enabled and 60 nA with en low (the reference alone) at tt, from the
@@ -164,20 +170,20 @@ Powers add, so the shares sum to 100%, and the sum is set against the row.
 <!-- noise-budget:begin -->
 | Source | tt uVrms | tt % | ss_cold uVrms | ss_cold % | ff_hot uVrms | ff_hot % | fs_hot uVrms | fs_hot % |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| input pair | 0.9957 | 45.46 | 0.9739 | 44.66 | 1.0385 | 23.18 | 1.0237 | 21.80 |
-| load mirror | 0.9140 | 38.31 | 0.9307 | 40.78 | 0.9072 | 17.69 | 0.9265 | 17.86 |
+| input pair | 0.9959 | 45.47 | 0.9740 | 44.66 | 1.0387 | 23.18 | 1.0239 | 21.80 |
+| load mirror | 0.9142 | 38.31 | 0.9308 | 40.79 | 0.9074 | 17.69 | 0.9267 | 17.86 |
 | second stage | 0.0727 | 0.24 | 0.0744 | 0.26 | 0.0723 | 0.11 | 0.1124 | 0.26 |
 | tail and bias | 0.0234 | 0.03 | 0.0246 | 0.03 | 0.0229 | 0.01 | 0.0358 | 0.03 |
-| electrode resistors | 0.5757 | 15.20 | 0.5495 | 14.22 | 0.6152 | 8.13 | 0.6152 | 7.87 |
+| electrode resistors | 0.5757 | 15.19 | 0.5495 | 14.22 | 0.6152 | 8.13 | 0.6152 | 7.87 |
 | pseudo-resistors | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0015 | 0.00 | 0.0045 | 0.00 |
-| pseudo-resistors, 4kTG added | 0.0819 | 0.31 | 0.0116 | 0.01 | 1.0069 | 21.79 | 1.0750 | 24.04 |
-| settle switches | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 |
-| settle switches, 4kTG added | 0.0975 | 0.44 | 0.0138 | 0.01 | 1.1631 | 29.08 | 1.1630 | 28.14 |
+| pseudo-resistors, 4kTG added | 0.0819 | 0.31 | 0.0114 | 0.01 | 1.0068 | 21.79 | 1.0750 | 24.03 |
+| settle switches | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0002 | 0.00 | 0.0001 | 0.00 |
+| settle switches, 4kTG added | 0.0974 | 0.44 | 0.0138 | 0.01 | 1.1631 | 29.07 | 1.1630 | 28.13 |
 | reference | 0.0001 | 0.00 | 0.0002 | 0.00 | 0.0001 | 0.00 | 0.0001 | 0.00 |
 | other | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 | 0.0000 | 0.00 |
-| reference, 4kTR through the channel | 0.0212 | 0.02 | 0.0269 | 0.03 | 0.0157 | 0.01 | 0.0171 | 0.01 |
-| sum (root-sum-square) | 1.4767 | 100.00 | 1.4573 | 100.00 | 2.1570 | 100.00 | 2.1925 | 100.00 |
-| noise row | 1.4766 |  | 1.4570 |  | 2.1569 |  | 2.1925 |  |
+| reference, 4kTR through the channel | 0.0212 | 0.02 | 0.0269 | 0.03 | 0.0157 | 0.01 | 0.0170 | 0.01 |
+| sum (root-sum-square) | 1.4769 | 100.00 | 1.4575 | 100.00 | 2.1571 | 100.00 | 2.1927 | 100.00 |
+| noise row | 1.4768 |  | 1.4572 |  | 2.1571 |  | 2.1926 |  |
 <!-- noise-budget:end -->
 
 At tt and ss_cold the input pair and the load mirror (M3 and M4 with their degeneration
@@ -204,15 +210,15 @@ ideal ratio, so its line is small.
 | Term | tt | ss_cold | ff_hot | fs_hot |
 |---|---:|---:|---:|---:|
 | A0, dB (core_ol) | 82.61 | 81.75 | 83.78 | 78.23 |
-| beta | 0.007916 | 0.008168 | 0.007578 | 0.007552 |
+| beta | 0.007946 | 0.008191 | 0.007620 | 0.007608 |
 | Cin/Cf from the unit counts, dB | +40.0000 | +40.0000 | +40.0000 | +40.0000 |
 | the pseudo-resistor's a-b capacitance across Cf, dB | -0.0520 | -0.0492 | -0.0555 | -0.0520 |
 | Cp and the bridge through the pair's gate capacitance, dB | +0.0000 | +0.0000 | +0.0000 | +0.0000 |
 | capacitor ratio, dB | +39.9480 | +39.9508 | +39.9445 | +39.9480 |
-| finite loop gain -20 log10(1 + 1/(A0 beta)), dB | -0.0809 | -0.0865 | -0.0738 | -0.1399 |
-| sum of the two terms, dB | +39.8671 | +39.8643 | +39.8707 | +39.8082 |
-| gain row (ac, 20 Hz), dB | 39.8512 | 39.8497 | 39.8537 | 39.7918 |
-| row less the sum, dB | -0.0159 | -0.0146 | -0.0170 | -0.0164 |
+| finite loop gain -20 log10(1 + 1/(A0 beta)), dB | -0.0806 | -0.0863 | -0.0734 | -0.1388 |
+| sum of the two terms, dB | +39.8674 | +39.8646 | +39.8711 | +39.8092 |
+| gain row (ac, 20 Hz), dB | 39.8514 | 39.8495 | 39.8537 | 39.7918 |
+| row less the sum, dB | -0.0160 | -0.0151 | -0.0174 | -0.0174 |
 <!-- gain-error:end -->
 
 The two terms leave about 0.015 dB of the row unexplained at each corner, which we have not traced
@@ -281,7 +287,7 @@ differential gain over the supply's transfer at 100 Hz, so it is referred to the
 | out per volt on vdd, dB | -8.0 | -8.1 | -8.0 | -8.0 |
 | vref per volt on vdd, dB | -8.0 | -8.0 | -8.0 | -8.0 |
 | differential gain at 20 Hz, dB | 39.9 | 39.8 | 39.9 | 39.8 |
-| PSRR of out - vref, input-referred, dB | 75.9 | 73.6 | 78.3 | 77.7 |
+| PSRR of out - vref, input-referred, dB | 75.9 | 73.6 | 78.3 | 77.8 |
 | PSRR of out alone, input-referred, dB | 47.8 | 47.9 | 47.8 | 47.8 |
 <!-- psrr:end -->
 
@@ -318,8 +324,8 @@ model's.
 | C unit, fF | 499.9 | 564.1 | 439.6 | 439.6 |
 | A0, dB | 82.61 | 81.75 | 83.78 | 78.23 |
 | GBW, kHz | 308.3 | 234.3 | 422.5 | 389.9 |
-| C_D (bridge), pF | 6.90 | 6.64 | 7.33 | 7.56 |
-| C_G, pF | -1.75 | -1.59 | -1.94 | -2.32 |
+| C_D (bridge), pF | 5.90 | 5.70 | 6.24 | 6.24 |
+| C_G, pF | 0.30 | 0.32 | 0.30 | 0.39 |
 | G_PR at 0 V, fS | 9.951 | 0.2728 | 1019 | 1161 |
 | V_KP, V_KN, mV | 35.7, 51.0 | 32.5, 42.7 | 40.8, 67.9 | 41.6, 54.3 |
 | C_PR, fF | 3.00 | 3.20 | 2.82 | 2.64 |
@@ -327,17 +333,17 @@ model's.
 | 1/f corner, Hz | 51 | 49 | 53 | 53 |
 | rails: headroom to vdd, to vss, mV | 0, 58 | 0, 51 | 0, 68 | 0, 68 |
 | midband gain (tones), dB | 39.868 | 39.865 | 39.865 | 39.799 |
-| f_LP of the model (tones), Hz | 2490 | 1949 | 3288 | 3057 |
-| f_LP of the transistors (ac), Hz | 2667 | 2073 | 3541 | 3255 |
-| flp_err_pct | 6.63 | 6.00 | 7.14 | 6.08 |
+| f_LP of the model (tones), Hz | 2489 | 1947 | 3285 | 3053 |
+| f_LP of the transistors (ac), Hz | 2667 | 2073 | 3540 | 3260 |
+| flp_err_pct | 6.66 | 6.04 | 7.22 | 6.33 |
 | f_HP from the equations, Hz | 0.00315 | 7.65e-05 | 0.366 | 0.418 |
-| noise from the equations, uVrms | 1.516 | 1.491 | 1.863 | 1.905 |
-| record: gain before the step, dB | 39.87 | 39.87 | 39.59 | 39.43 |
-| record: recovery to the linear range, s | 0.05 | 1.74 | 0.00101 | 0.004 |
-| record: gain over its last 2 s, dB | 37.96 | 39.24 | 37.43 | 37.37 |
-| noise of a 20 s record (`make model-noise`), uVrms | 1.465 | 1.428 | 1.735 | 1.754 |
-| THD of a 5 mVpp 100 Hz input (`make model-linearity`), % | 0.094 | 0.007 | 0.751 | 1.253 |
-| largest 100 Hz input within 1% THD, 1 mVpp steps, mVpp | 9 | 11 | 5 | 4 |
+| noise from the equations, uVrms | 1.511 | 1.487 | 1.857 | 1.897 |
+| record: gain before the step, dB | 39.87 | 39.86 | 39.59 | 39.43 |
+| record: recovery to the linear range, s | 0 | 0 | 0 | 0 |
+| record: gain over its last 2 s, dB | 39.87 | 39.87 | 39.60 | 39.44 |
+| noise of a 20 s record (`make model-noise`), uVrms | 1.466 | 1.429 | 1.736 | 1.755 |
+| THD of a 5 mVpp 100 Hz input (`make model-linearity`), % | 0.094 | 0.005 | 0.752 | 1.254 |
+| largest 100 Hz input within 1% THD, 1 mVpp steps, mVpp | 14 | 10 | 5 | 4 |
 <!-- model:end -->
 
 The parameters come from the model bench in the `signoff run` at each corner; the figures below
@@ -392,10 +398,16 @@ with an ideal bias), core_ol runs the extracted core, and psrr the channel with 
 | vref_op: 4kTR at vref by hand, 0.5 Hz to 1 kHz, uVrms | 9.62 | 9.93 | 9.17 | 9.17 |
 | vref_op: vref settled after the supply edge, held nodes on it, ms | 3.29 | 3.75 | 2.88 | 2.71 |
 | psrr: a noise current into vref that reaches the input, % | 0.220 | 0.271 | 0.172 | 0.186 |
-| settle_hold: t_hold at 1.35 V, ms | 2.04 | 3.25 | 1.29 | 1.41 |
+| settle_hold: t_hold at 1.35 V, ms | 2.04 | 3.25 | 1.29 | 1.42 |
 | settle_hold: t_hold at 1.8 V, ms | 1.23 | 1.71 | 0.88 | 0.94 |
+| settle_det: restore threshold, xp above xn, mV | 28.7 | 28.3 | 29.2 | 33.3 |
+| settle_det: restore threshold, xn above xp, mV | 28.7 | 28.2 | 29.1 | 33.2 |
+| settle_det: persistence t_det, 260 mV error, us | 65 | 99 | 47 | 43 |
+| settle_det: detector current while running, nA | 19.6 | 12.8 | 30.6 | 26.9 |
+| settle_det: detector current while held, nA | 0.033 | 0.029 | 0.049 | 0.039 |
+| settle_det: detector capacitance on xp, fF | 9.7 | 10.1 | 9.2 | 9.7 |
 | settle_sw: switch on-resistance, kohm | 66 | 106 | 43 | 109 |
-| settle_sw: static current after the hold, nA | 0.0023 | 0.00021 | 0.053 | 0.023 |
+| settle_sw: static current after the hold, nA | 0.0034 | 0.00033 | 0.1 | 0.095 |
 | vref_xhigh: res_xhigh_po noise as % of 4kTR | 0.004 | 0.004 | 0.004 | 0.004 |
 | vref_xhigh: res_xhigh_po temperature coefficient, ppm/K | -0.03 | -0.02 | -0.03 | -0.03 |
 <!-- blocks:end -->
@@ -416,12 +428,12 @@ where the last window of the record fails.
 <!-- records:begin -->
 | Run and figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| ready: after a 10 us / 10 ms / 50 ms supply ramp, ms | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 105 | 0 / 0 / 0 |
-| ready: after en rises, ms | 0 / 0 / 0 | 0 / 0 / 0 | 31 / 31 / 71 | 28 / 29 / 68 |
-| ready: worst of both over 5 mismatch samples, 10 us ramp, ms | 0 to 289; 1 of 5 not ready in 0.45 s | - | - | - |
-| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | 0.118 | 0.067 to 0.076 (the thd row, 20 samples) | 0.722 | 1.127 |
-| estep: recovery after +0.3 / -0.3 V on elec+, then on elec-, ms | 5541 / 1.037e+04 / 796 / 797 | 4389 / none in 30 s / 2.574e+04 / 1 | 7684 / 276 / 251 / 145 | 8201 / 2809 / 166 / 121 |
-| estep: the same at 1.35 V, ms | - | - | 7652 / 555 / 65 / 118 | (fs_hot is at 1.35 V) |
+| ready: after a 10 us / 10 ms / 50 ms supply ramp, ms | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 67 | 0 / 0 / 2 |
+| ready: after en rises, ms | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| ready: worst of both over 5 mismatch samples, 10 us ramp, ms | 0 to 1; 1 of 5 not ready in 0.45 s | - | - | - |
+| thd (`make thd-corners`, extracted core): 5 mVpp at 100 Hz, % | 0.118 | 0.068 to 0.077 (the thd row, 20 samples) | 0.722 | 1.127 |
+| estep (1 s record): recovery after +0.3 / -0.3 V on elec+, then on elec-, ms | 1.5 / 1.5 / 2 / 2 | 2.7 / 2.7 / 2.7 / 2.7 | 0.9 / 0.9 / 1 / 0.9 | 1.3 / 1.3 / 1.3 / 1.3 |
+| estep: the same at 1.35 V, ms | - | - | 1.3 / 1.3 / 1.3 / 1.3 | (fs_hot is at 1.35 V) |
 <!-- records:end -->
 
 ## Crossing corners
@@ -434,24 +446,24 @@ and 1.35 and 1.8 V), so ff_hot_lv repeats ff_hot there and ff_cold repeats ff_co
 <!-- crossings:begin -->
 | Corner | gain, dB | f_HP, Hz | f_LP, Hz | noise, uVrms | phase margin, deg | t_on, us | tran gain, dB | headroom, mV | hold release at 1.35 / 1.8 V, mV | ready after ramp / en, ms |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
-| ff_hot_lv (ff, 1.35 V, 70 C, res low, cap low) | 39.83 | 0.36 | 3387 | 2.16 | 87.2 | 3.4 | 39.69 | 265 | -4.8 / -4.6 | 0 / 28 |
-| ss_hot (ss, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2322 | 1.96 | 86.9 | 3.7 | 39.74 | 307 | -3.2 / -3.8 | 0 / 28 |
-| ff_cold (ff, 1.8 V, 0 C, res low, cap low) | 39.84 | 0.00011 | 3310 | 1.40 | 87.3 | 2.6 | 39.84 | 320 | -3.5 / -4.1 | 0 / 0 |
-| ff_cold_lv (ff, 1.35 V, 0 C, res low, cap low) | 39.83 | 0.0001 | 3176 | 1.42 | 87.5 | 3.7 | 39.83 | 320 | -3.5 / -4.1 | 0 / 0 |
-| ss_rc_low (ss, 1.35 V, 0 C, res low, cap low) | 39.83 | 9.6e-05 | 3276 | 1.41 | 87.5 | 4.9 | 39.83 | 184 | -2.2 / -3.3 | 0 / 0 |
-| ff_rc_high (ff, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2246 | 1.97 | 86.9 | 2.8 | 39.75 | 264 | -3.8 / -4.5 | 0 / 0 |
-| fs_cold_lv (fs, 1.35 V, 0 C) | 39.84 | 0.00013 | 2490 | 1.45 | 87.7 | 3.8 | 39.83 | 234 | -3.1 / -4.1 | 0 / 0 |
-| sf_cold_lv (sf, 1.35 V, 0 C) | 39.84 | 9e-05 | 2536 | 1.44 | 87.5 | 5.5 | 39.84 | 157 | -1.8 / -3.2 | 0 / 0 |
-| sf_hot_lv (sf, 1.35 V, 70 C) | 39.85 | 0.3 | 2740 | 2.04 | 87.0 | 4.8 | 39.71 | 253 | -3.2 / -3.9 | 0 / 27 |
+| ff_hot_lv (ff, 1.35 V, 70 C, res low, cap low) | 39.83 | 0.36 | 3387 | 2.16 | 87.2 | 3.4 | 39.69 | 265 | -4.4 / -4.6 | 0 / 0 |
+| ss_hot (ss, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2322 | 1.96 | 86.9 | 3.7 | 39.74 | 307 | -3.0 / -3.7 | 0 / 0 |
+| ff_cold (ff, 1.8 V, 0 C, res low, cap low) | 39.84 | 0.0001 | 3310 | 1.40 | 87.3 | 2.6 | 39.84 | 320 | -3.3 / -4.0 | 0 / 0 |
+| ff_cold_lv (ff, 1.35 V, 0 C, res low, cap low) | 39.83 | 0.0001 | 3176 | 7358810.00 | 87.5 | 3.7 | 39.83 | 320 | -3.3 / -4.0 | 0 / 0 |
+| ss_rc_low (ss, 1.35 V, 0 C, res low, cap low) | 39.83 | 9.9e-05 | 3276 | 1.41 | 87.5 | 4.9 | 39.83 | 185 | -2.3 / -3.3 | 0 / 0 |
+| ff_rc_high (ff, 1.8 V, 70 C, res high, cap high) | 39.87 | 0.28 | 2248 | 1.97 | 86.9 | 2.8 | 39.75 | 264 | -3.9 / -4.6 | 0 / 0 |
+| fs_cold_lv (fs, 1.35 V, 0 C) | 39.83 | 0.00013 | 2490 | 1.45 | 87.7 | 3.8 | 39.83 | 234 | -3.2 / -4.0 | 0 / 0 |
+| sf_cold_lv (sf, 1.35 V, 0 C) | 39.84 | 8.4e-05 | 2535 | 1.44 | 87.5 | 5.5 | 39.84 | 157 | -1.9 / -3.2 | 0 / 0 |
+| sf_hot_lv (sf, 1.35 V, 70 C) | 39.85 | 0.3 | 2740 | 2.04 | 87.0 | 4.8 | 39.71 | 253 | -3.2 / -3.9 | 0 / 0 |
 
 | Corner | ota_ol A0, dB | bias against n phiT ln 8 / Rs, % | pseudo-resistor ratios + / - | vref / vdd | t_hold at 1.35 / 1.8 V, ms |
 |---|---:|---:|---|---:|---|
 | ff_hot_lv | 81.7 | -3.6 | 1478 / 243 | 0.4001 | 1.29 / 0.88 |
-| ss_hot | 83.6 | -2.2 | 1503 / 156 | 0.4001 | 2.37 / 1.51 |
+| ss_hot | 83.6 | -2.2 | 1503 / 156 | 0.4001 | 2.37 / 1.52 |
 | ff_cold | 82.6 | +0.5 | 6913 / 2601 | 0.4001 | 1.67 / 0.96 |
 | ff_cold_lv | 81.7 | -2.6 | 6913 / 2685 | 0.4001 | 1.67 / 0.96 |
 | ss_rc_low | 82.0 | -3.3 | 7027 / 2073 | 0.4001 | 2.06 / 1.08 |
-| ff_rc_high | 83.4 | -1.7 | 1478 / 243 | 0.4001 | 1.99 / 1.38 |
+| ff_rc_high | 83.4 | -1.7 | 1478 / 243 | 0.4001 | 2.00 / 1.38 |
 | fs_cold_lv | 80.9 | -2.1 | 5629 / 6189 | 0.4001 | 2.35 / 1.32 |
 | sf_cold_lv | 82.0 | -4.7 | 7268 / 565 | 0.4001 | 2.39 / 1.29 |
 | sf_hot_lv | 82.8 | -5.2 | 1531 / 57 | 0.4001 | 1.73 / 1.14 |

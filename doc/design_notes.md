@@ -463,3 +463,8 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    transient one at ss_cold, which left the hold timing. Fix: norestore starts from the running
    operating point and pulses en low for 0.5 ms, with 0.1 ms steps at trtol = 1; settle_restore
    starts from a 10 us power-up and steps at 0.5 s, when the supply-rise reset has faded.
+83. **The noise bench at the crossing ff_cold_lv starts from a false operating point** (`make
+   crossings`, extracted core: vref 3.7 V after gmin stepping). Without the restore detector the
+   same deck converges at once (vref 0.540 V); without the reference boost it converges to vref
+   0.572 V. The lock's four corners converge, and the noise row holds there. The cause in the
+   detector is not found; the case is listed in signoff/pending.
