@@ -95,6 +95,7 @@ XMc2 enc hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 p
 * 0.26 V into vref, and through sbp_vref alone (0.74 ms on 124 pF) a 1 ms hold at ff_hot released
 * xp and xn 55 mV above vref, where the pseudo-resistors conduct several times more: the 20 Hz gain
 * read -0.5 dB and 7 degrees for 30 ms. 1.35 to 1.8 uA, only while timing.
+* Mbn1 to Mbn4: nand(hold, en), minimum logic devices (W 0.84 for the series pair)
 XMbn1 bt hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMbn2 bt en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMbn3 bt hold bn vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
@@ -118,6 +119,7 @@ Xdet xp xn vbp enc det vdd vss sbp_ovldet
 * so the hold starts again; Mrp ends the pulse once the hold has begun. A DC path from det to tc
 * closed the loop det, tc, hold, det, and Newton never converged in the channel's operating point.
 XCrs rsp det sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* Mrp: minimum device, it only discharges rsp's 0.2 pF; Mrst: W 1 against Mfb
 XMrp rsp hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst tc rsp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -125,19 +127,21 @@ XMrst tc rsp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 p
 * f is set by det, kept on Cf through the restore's hold, and cleared at its release (clr: hold low
 * with no detection), while en is low and while vdd rises. A dynamic node, not a latch: a NOR latch
 * left free through the power-up hold flipped to "set" in ngspice at a 0.2 ms step.
+* clr = nor(hold, det) and detn = not det: minimum logic devices, series pfets W 0.84
 XMr1 clr1 hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMr2 clr det clr1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMr3 clr hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMr4 clr det vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt1n detn det vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt2n detn det vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mf1 sets f, Mf2 and Mf3 clear it: minimum devices on 0.2 pF; Mf4 on g, W 2 L 1 as Mdis
 XMf1 f detn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMf2 f clr vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMf3 f enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMf4 f g vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Cf: 0.2 pF MIM (10 x 10 um): the junctions' fA move f by mV over a 3.3 ms hold
 XCf f vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* ovl buffer: drives the pin
+* ovl buffer: minimum first inverter on f, W 0.84 pfet to drive the pin
 XMv1 fb f vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMv2 fb f vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMv3 ovl fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.42 ps=2.42

@@ -68,7 +68,7 @@ sbp_settle holds xp, xn and out at vref for t_hold and releases them as at power
 runs only while run is high, and its count is cleared while held, so the hold's own clamp of the
 OTA never counts.
 
-| Figure (settle_det and settle_hold, `make blocks`, schematic settle cell) | tt | ss_cold | ff_hot | fs_hot |
+| Figure (settle_det and settle_hold, `make blocks`, schematic settle cell, extracted core) | tt | ss_cold | ff_hot | fs_hot |
 |---|---:|---:|---:|---:|
 | threshold of xp - xn, either sign, mV | 28.7 / 28.7 | 28.2 / 28.3 | 29.1 / 29.2 | 33.2 / 33.3 |
 | persistence t_det after a 260 mV error, us | 65 | 99 | 47 | 42 |
