@@ -58,10 +58,11 @@ XCt6 tc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 * Mrs: resets tc to vss while en is low
 XMrs tc enb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * supply-rise reset: while vdd rises, Cr's displacement current into the diode Mgn is mirrored
-* x100 into Mdis, which holds tc at vss, so that the hold ends t_hold after the supply stops
-* rising, not part-way up a slow ramp (the held nodes would then lag vref by 0.4 of the rest of
-* the ramp). 2 pF x 100 = 200 pF: 6 nA at 30 V/s (1.5 V in 50 ms) against the timer's 3 nA at tt;
-* after a fast ramp the reset decays as C n phiT / t, about 5 ms at ss_cold.
+* x100 into Mdis, which holds tc at vss, so that a power-up ramp does not end the hold part-way up
+* (the held nodes would then lag vref by 0.4 of the rest of the ramp). 2 pF x 100 = 200 pF: 36 nA
+* for 1.8 V in 10 ms, which kept the hold through that ramp at every corner (ready), but only
+* 3.6 nA for 1.8 V in 100 ms, too little against the timer at ff_hot, so a slower ramp releases
+* early. After a fast ramp the reset decays as C n phiT / t, so the hold ends later than t_hold.
 * Cr: 2 pF MIM (32 x 32 um), bottom plate on vdd
 XCr g vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 * Mgn: the diode, W/L 0.21, 1/100 of Mdis

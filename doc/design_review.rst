@@ -109,12 +109,13 @@ rows run ``signoff run``).
        0.81 V. That left xp 0.35 V below vref and the gain at 36 dB after 0.5 s.
      - serious
      - A supply-rise reset in sbp_settle holds the timer at zero while vdd rises, and the timer runs on
-       regular-Vt devices that cannot run below about 0.8 V. The hold therefore ends t_hold after the
-       supply stops rising. A level detector alone was not enough, because the held nodes lag vref by
-       0.4 of the rest of the ramp.
+       regular-Vt devices that cannot run below about 0.8 V. A level detector alone was not enough,
+       because the held nodes lag vref by 0.4 of the rest of the ramp. The reset holds ramps up to
+       10 ms at every corner. Slower ones can release early, and en held low until the supply settles
+       avoids it (datasheet, Supply ramps).
      - ``make ready`` with the power-up copy after 10 us, 10 ms and 50 ms ramps and the re-enable copy,
-       at every corner (schematic core), ready in 0 to 1.5 ms. At ff_hot a 50 ms ramp still releases at
-       about 1.4 V and recovers at once (doc/design_notes.md, note 34).
+       at every corner (schematic core). At ff_hot the 50 ms ramp releases 12 ms before its end and
+       reads ready 67 ms after it (doc/design_notes.md, notes 34 and 84).
    * - 11
      - A -300 mV step on elec+ blinds the channel for seconds at tt and longer at ss_cold, because only
        the forward current of the pseudo-resistors recharges 51 pF.

@@ -41,8 +41,9 @@ the characteristics, the noise budget, the gain error, the curves and the known 
                  inn                   +-- PR- (sbp_pseudores) -- out
  en --------------------------------> sbp_core en (bias and first stage)
  en --> sbp_settle --enc (run)------> sbp_core run (second stage), after the hold
-        (holds xp, xn, out at vref while en is low and for t_hold after the supply stops rising,
-         or after sbp_ovldet has seen |xp - xn| above ~30 mV for t_det)
+        (holds xp, xn, out at vref while en is low, for t_hold after en rises, through a supply
+         ramp of 10 ms or less, and for t_hold after sbp_ovldet has seen |xp - xn| above ~30 mV
+         for t_det)
         sbp_ovldet (in sbp_settle, on xp and xn, biased from vbp) --> ovl
  sbp_vref --> vref = 0.4 vdd (a pin too, never gated)
 ```
@@ -171,4 +172,5 @@ five mismatch copies of the ready bench is not ready within 0.45 s (its release 
 over the ready figure's 50 mV), and at the crossing sf, 1.35 V, 70 C the pseudo-resistor's
 expansion ratio on its negative side is 57 against the 100 it is sized for, while the channel's
 rows hold there. The datasheet's known limits say what the restore does not cover (steps under
-its threshold, common-mode steps of both electrodes).
+its threshold, common-mode steps of both electrodes), what a supply ramp slower than 10 ms does
+with en tied to vdd, and what a signal present at a release does.

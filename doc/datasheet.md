@@ -6,11 +6,11 @@ offset (up to 300 mV). A two-stage Miller OTA with a 0.5 pF MIM feedback capacit
 at Cin/Cf = 100 (40 dB), and a MOS-bipolar pseudo-resistor across each feedback capacitor sets
 the high-pass corner. The output is single-ended around vref = 0.4 vdd and drives the SAR ADC's
 1 pF. A beta multiplier on res_high_po biases the OTA, a res_xhigh_po divider with a MIM filter
-makes vref, and the settle switches hold the inputs and the output at vref while en is low and
-for t_hold after en rises or the supply stops rising. When an electrode-offset step overloads the
-channel, a detector of the OTA's input error starts that hold again (fast restore), and the pin
-ovl shows it. The OTA and its bias form the drawn core, which is extracted and put back into the
-channel for every figure below.
+makes vref, and the settle switches hold the inputs and the output at vref while en is low, for
+t_hold after en rises, and through a supply ramp of 10 ms or less (a slower ramp is under Supply
+ramps). When an electrode-offset step overloads the channel, a detector of the OTA's input error
+starts that hold again (fast restore), and the pin ovl shows it. The OTA and its bias form the
+drawn core, which is extracted and put back into the channel for every figure below.
 
 The figures name the run that made them and the netlist they come from: the extracted core in
 the channel (the other blocks are hand-written schematics with junction areas and estimated wire
@@ -35,11 +35,10 @@ at vref for t_hold before it lets the second stage run (its enc drives the run p
 t_hold is 0.9 to 3.3 ms over the corners and supplies (settle_hold, `make blocks`, the settle cell
 on the schematic core). The first stage has settled by the time the inputs are released, so out
 starts at vref plus the offset of the OTA times the noise gain (about 101), which the
-pseudo-resistors then remove at the high-pass rate. A supply that is still rising keeps the timer
-of the hold at zero, so the hold ends t_hold after the supply has stopped rising, whatever the
-ramp. With en low the core is off and the three switches hold xp, xn and out at vref. The reference
-is never gated (60 nA while disabled at tt, the power row's run on the extracted core), so that the
-held nodes cannot drift and the channel is ready again t_hold after en rises.
+pseudo-resistors then remove at the high-pass rate. With en low the core is off and the three
+switches hold xp, xn and out at vref. The reference is never gated (60 nA while disabled at tt, the
+power row's run on the extracted core), so that the held nodes cannot drift and the channel is
+ready again t_hold after en rises.
 
 While run is low the OTA clamps both pair drains and opens a switch in the source of M7, so that
 the disabled second stage cannot drag the held nodes. The settle switches sit in an isolated pwell
@@ -50,6 +49,28 @@ that out shows after the release. The load mirror is nfet_01v8_lvt at W/L 352/10
 res_high_po under each source. The low-threshold mirror leaves the pair's drains low enough for the
 kit's fs corner at 1.35 V, and the degeneration divides the power of the mirror's noise current by
 about 8. M6 and the Rz replica carry the same drop, so the pair's two drains sit at one voltage.
+
+### Supply ramps
+
+With en tied to vdd, a supply-rise reset in sbp_settle holds the timer of the hold at zero while the
+supply rises. Its current is 100 Cr dV/dt (Cr = 2 pF), so it outruns the timer only on a fast ramp.
+A ramp from 0 to vdd in 10 ms held the channel at every corner, and the hold then ended later than
+t_hold, because the reset decays before the timer starts: 1.6 ms after the ramp at ff_hot, 3.3 ms at
+tt, 3.6 ms at fs_hot and 6.7 ms at ss_cold. A slower ramp releases the channel before the supply has
+settled. The 50 ms ramp released it 12 ms before its end at ff_hot, while the other corners held
+through it, and the 100 ms ramp released it 38 ms before its end at ff_hot and 15 ms before at tt
+and fs_hot. Only ss_cold held through both. These are the release times (enc rising) of the ready
+bench's power-up copy on the schematic core, from `signoff sim signoff/skybiopot.toml ready --corner
+C --schematic --at tramp=T` with T = 10m, 50m and 100m.
+
+Once released, xp and xn stay where they are while vref goes on rising with the supply, so they
+finish below vref by up to 0.4 of the rest of the ramp and come back slowly. At ff_hot the ready
+figure was 67 ms after the 50 ms ramp and 300 ms after the 100 ms ramp. At tt and fs_hot it was 0
+and 3 ms after the 100 ms ramp, but the ready bench reads out alone and does not show how long xp
+and xn stay below vref. Where the supply can ramp slower than 10 ms, hold en low until it has
+settled. The switches then hold xp, xn and out at vref whatever the supply does, and the hold
+runs t_hold from en rising. The ready bench's re-enable copy starts from that state (supply
+settled, en low) and was ready 0 ms after en rose at every corner in the same runs.
 
 ### Fast restore
 
@@ -148,6 +169,10 @@ samples where a row has them). The netlist column says where each figure comes f
 | The same over 20 mismatch samples at tt, 1.35 V | tt, vdd=1.35, 20 mismatch samples at each | 0 | 0 | 0 |  | >= 0 <= 0 | extracted core, other blocks schematic |
 | Real-number model's recovery time after -300 mV on elec+ against the transistors', detector and hold from the corner's block runs | tt, ss_cold, ff_hot, fs_hot | 0.01852 | 6.7 | 6.7 | % | <= 25 | model, parameters from the extracted core's block runs |
 <!-- characteristics:end -->
+
+The thd row's tone runs on a channel that is already running. Its bench starts from the quiescent
+point with en high, so the tone starts after the release. A tone that is present at a release is
+under Known limits.
 
 The supply current is 5.21 uA enabled and 60 nA with en low (the reference alone) at tt, from the
 power row's run on the extracted core. Of the 5.21 uA, 4 uA run the input pair, 0.5 uA the second
@@ -489,11 +514,17 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   above vref, outside the pair's input window, and the gain read -12 dB 0.15 s later (an estep run
   with both steps, extracted core, outside the rows). The pseudo-resistors bring the common mode
   back slowly.
-- The output's mean after a restore starts at minus the input's value at the release (up to 100
-  mV with the estep bench's 1 mV tone), because the input capacitors store that value, and returns
-  at the high-pass rate. The restore rows judge the tone's amplitude and that mean; the estep
-  bench also prints the vector figure (t_rec_vector_ms), which reads the same at every corner with
-  the final sizes (the rows' runs and `make estep`).
+- Every release (power-up, en rising and a restore) leaves the input capacitors storing the input's
+  value at that instant. The output's mean then starts at minus that value times the gain (up to 100
+  mV after a restore with the estep bench's 1 mV tone) and returns only at the high-pass rate, a
+  time constant of about 35 minutes at ss_cold (7.5e-5 Hz). While the mean is off, the output's
+  swing reaches closer to one rail and distorts more. At ss_cold a 5 mVpp 100 Hz tone that is
+  already present at a power-up release therefore fails the 1% THD limit in some mismatch samples
+  until the stored value has decayed. This case is outside the rows and the recorded runs. The thd
+  row's tone starts after the release, and all 20 of its samples stay under 0.08%. The restore rows
+  judge the tone's amplitude and that mean; the estep bench also prints the vector figure
+  (t_rec_vector_ms), which reads the same at every corner with the final sizes (the rows' runs and
+  `make estep`).
 - A restore pulls vref by up to 0.2 V for tens of us, while the boost divider in sbp_settle
   settles it. One channel does not see it, because its held nodes move with vref, but a
   channel that shares this vref would.
@@ -507,8 +538,12 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   model stays within 1% up to 9 mVpp.
 - After a 50 ms supply ramp at ff_hot the ready figure is 67 ms, while the other ramps, en rising
   and every other corner read 0 to 2 ms (`make ready`, schematic core, with the restore detector and
-  the reference boost). In one of five mismatch samples at tt the release offset (70 mV) stays over
-  the ready figure's 50 mV bound, and the high-pass corner removes it in minutes.
+  the reference boost). The cause is the supply-rise reset, whose current falls below the timer's
+  on a slow ramp. It held the channel through a 10 ms ramp at every corner, but the 50 ms ramp at
+  ff_hot releases the channel 12 ms before the supply has settled, and xp and xn finish below vref
+  (Supply ramps). In one of five mismatch
+  samples at tt the release offset (70 mV) stays over the ready figure's 50 mV bound, and the
+  high-pass corner removes it in minutes.
 - ngspice leaves three things silent, and each figure accounts for them as follows. The noise bench
   adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each, with G
   from copies at the operating point of the channel, shaped by the channel), and the noise row

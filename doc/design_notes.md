@@ -468,3 +468,21 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    same deck converges at once (vref 0.540 V); without the reference boost it converges to vref
    0.572 V. The lock's four corners converge, and the noise row holds there. The cause in the
    detector is not found; the case is listed in signoff/pending.
+
+## Supply ramps and releases
+
+84. **The hold was said to end t_hold after the supply stops rising, whatever the ramp.** It
+   does not on a slow ramp. The reset's current is 100 Cr dV/dt, 3.6 nA for 1.8 V in 100 ms,
+   too little against the timer at ff_hot, so the channel is released part-way up. The ready
+   bench's release times (rel_up.txt, schematic core, `--at tramp=` 10m, 50m and 100m): a 10 ms
+   ramp held at every corner and ended the hold 1.6 to 6.7 ms after the ramp, later than t_hold;
+   the 50 ms ramp released ff_hot 12 ms early, and the 100 ms ramp released ff_hot 38 ms and tt
+   and fs_hot 15 ms early. The ready figure judges out alone, so the 50 ms ramp at ff_hot showed
+   only as a 67 ms ready time. Fix: the datasheet (Supply ramps), the README and the comment in
+   sbp_settle give the ramps that hold, what a slower ramp does and that en held low avoids it.
+   The circuit is unchanged.
+85. **What a signal present at a release does was not stated.** The thd row's tone starts on a
+   running channel, but a tone present at a power-up release is stored on the input capacitors
+   and moves out's mean for as long as the high-pass corner takes, at ss_cold about 35 minutes
+   of time constant, which brings one peak near a rail. Fix: the datasheet states the thd row's
+   condition and widens the known limit on the stored value from a restore to every release.
