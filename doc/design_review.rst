@@ -114,8 +114,8 @@ rows run ``signoff run``).
        10 ms at every corner. Slower ones can release early, and en held low until the supply settles
        avoids it (datasheet, Supply ramps).
      - ``make ready`` with the power-up copy after 10 us, 10 ms and 50 ms ramps and the re-enable copy,
-       at every corner (schematic core). At ff_hot the 50 ms ramp releases 12 ms before its end and
-       reads ready 67 ms after it (doc/design_notes.md, notes 34 and 84).
+       at every corner (schematic core). At ff_hot the 50 ms ramp still releases before its end
+       (doc/design_notes.md, notes 34 and 84).
    * - 11
      - A -300 mV step on elec+ blinds the channel for seconds at tt and longer at ss_cold, because only
        the forward current of the pseudo-resistors recharges 51 pF.

@@ -64,12 +64,12 @@ bench's power-up copy on the schematic core, from `signoff sim signoff/skybiopot
 C --schematic --at tramp=T` with T = 10m, 50m and 100m.
 
 Once released, xp and xn stay where they are while vref goes on rising with the supply, so they
-finish below vref by up to 0.4 of the rest of the ramp and come back slowly. At ff_hot the ready
-figure was 67 ms after the 50 ms ramp and 300 ms after the 100 ms ramp. At tt and fs_hot it was 0
-and 3 ms after the 100 ms ramp, but the ready bench reads out alone and does not show how long xp
-and xn stay below vref. Where the supply can ramp slower than 10 ms, hold en low until it has
-settled. The switches then hold xp, xn and out at vref whatever the supply does, and the hold
-runs t_hold from en rising. The ready bench's re-enable copy starts from that state (supply
+finish below vref by up to 0.4 of the rest of the ramp and come back slowly. In the same runs the
+ready figure at ff_hot was 67 ms after the 50 ms ramp and 300 ms after the 100 ms ramp. At tt and
+fs_hot it was 0 and 3 ms after the 100 ms ramp, but the ready bench reads out alone and does not
+show how long xp and xn stay below vref. Where the supply can ramp slower than 10 ms, hold en low
+until it has settled. The switches then hold xp, xn and out at vref whatever the supply does, and
+the hold runs t_hold from en rising. The ready bench's re-enable copy starts from that state (supply
 settled, en low) and was ready 0 ms after en rose at every corner in the same runs.
 
 ### Fast restore
@@ -517,14 +517,14 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
 - Every release (power-up, en rising and a restore) leaves the input capacitors storing the input's
   value at that instant. The output's mean then starts at minus that value times the gain (up to 100
   mV after a restore with the estep bench's 1 mV tone) and returns only at the high-pass rate, a
-  time constant of about 35 minutes at ss_cold (7.5e-5 Hz). While the mean is off, the output's
-  swing reaches closer to one rail and distorts more. At ss_cold a 5 mVpp 100 Hz tone that is
-  already present at a power-up release therefore fails the 1% THD limit in some mismatch samples
-  until the stored value has decayed. This case is outside the rows and the recorded runs. The thd
-  row's tone starts after the release, and all 20 of its samples stay under 0.08%. The restore rows
-  judge the tone's amplitude and that mean; the estep bench also prints the vector figure
-  (t_rec_vector_ms), which reads the same at every corner with the final sizes (the rows' runs and
-  `make estep`).
+  time constant of about 35 minutes at ss_cold (7.5e-5 Hz, hp_corner row, extracted core). While the
+  mean is off, the output's swing reaches closer to one rail and distorts more. At ss_cold a 5 mVpp
+  100 Hz tone that is already present at a power-up release therefore fails the 1% THD limit in some
+  mismatch samples until the stored value has decayed. This case is outside the rows and the
+  recorded runs. The thd row's tone starts after the release, and all 20 of its samples stay under
+  0.08% (extracted core). The restore rows judge the tone's amplitude and that mean; the estep bench
+  also prints the vector figure (t_rec_vector_ms), which reads the same at every corner with the
+  final sizes (the rows' runs and `make estep`).
 - A restore pulls vref by up to 0.2 V for tens of us, while the boost divider in sbp_settle
   settles it. One channel does not see it, because its held nodes move with vref, but a
   channel that shares this vref would.
@@ -538,12 +538,10 @@ near 1e-4 Hz, where the ac bench's figure moves by up to 12% (ff_cold) when gmin
   model stays within 1% up to 9 mVpp.
 - After a 50 ms supply ramp at ff_hot the ready figure is 67 ms, while the other ramps, en rising
   and every other corner read 0 to 2 ms (`make ready`, schematic core, with the restore detector and
-  the reference boost). The cause is the supply-rise reset, whose current falls below the timer's
-  on a slow ramp. It held the channel through a 10 ms ramp at every corner, but the 50 ms ramp at
-  ff_hot releases the channel 12 ms before the supply has settled, and xp and xn finish below vref
-  (Supply ramps). In one of five mismatch
-  samples at tt the release offset (70 mV) stays over the ready figure's 50 mV bound, and the
-  high-pass corner removes it in minutes.
+  the reference boost). The cause is the supply-rise reset, which lets that ramp release the channel
+  before the supply has settled and leaves xp and xn below vref (Supply ramps). In one of five
+  mismatch samples at tt the release offset (70 mV) stays over the ready figure's 50 mV bound, and
+  the high-pass corner removes it in minutes.
 - ngspice leaves three things silent, and each figure accounts for them as follows. The noise bench
   adds the junction noise of the pseudo-resistors and the settle switches (4kTG of each, with G
   from copies at the operating point of the channel, shaped by the channel), and the noise row

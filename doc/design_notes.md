@@ -482,7 +482,8 @@ core (`--schematic`) unless a note names the extracted core; nef, noise and ac a
    sbp_settle give the ramps that hold, what a slower ramp does and that en held low avoids it.
    The circuit is unchanged.
 85. **What a signal present at a release does was not stated.** The thd row's tone starts on a
-   running channel, but a tone present at a power-up release is stored on the input capacitors
-   and moves out's mean for as long as the high-pass corner takes, at ss_cold about 35 minutes
-   of time constant, which brings one peak near a rail. Fix: the datasheet states the thd row's
-   condition and widens the known limit on the stored value from a restore to every release.
+   running channel, but a tone present at a power-up release is stored on the input capacitors and
+   moves out's mean for as long as the high-pass corner takes (a time constant of about 35 minutes
+   at ss_cold, from the hp_corner row's 7.5e-5 Hz, extracted core), which brings one peak near a
+   rail. Fix: the datasheet states the thd row's condition and widens the known limit on the
+   stored value from a restore to every release.
